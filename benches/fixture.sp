@@ -1,0 +1,53 @@
+* ------------------------------------------------------------------------------
+* fixture.sp  --  sources, pins and load capacitor of the regulator
+* ------------------------------------------------------------------------------
+* Every pin has a 0 V meter source, so the IP's own input power is v * i.
+
+* ------------------------------------------------------------------------------
+* Supply: 0.2 ohm with 1 nF of rail decoupling at the pin
+* ------------------------------------------------------------------------------
+
+vsupply    supply  0       dc {vdd}
+rsupply    supply  vin_pin 0.2
+csupply    vin_pin 0       1n
+vmeas_vin  vin_pin vin     0
+
+* ------------------------------------------------------------------------------
+* References through 1 kohm
+* ------------------------------------------------------------------------------
+
+vref_src   ref_src   0         dc 0.700
+rref       ref_src   vref_pin  1k
+vmeas_vref vref_pin  vref      0
+vrefl_src  refl_src  0         dc 0.675
+rrefl      refl_src  vrefl_pin 1k
+vmeas_vrefl vrefl_pin vrefl    0
+vrefh_src  refh_src  0         dc 0.725
+rrefh      refh_src  vrefh_pin 1k
+vmeas_vrefh vrefh_pin vrefh    0
+
+* ------------------------------------------------------------------------------
+* 200 MHz clock, 100 ps edges behind 50 ohm
+* ------------------------------------------------------------------------------
+
+vclk_src   clk_src   0       pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+rclk       clk_src   clk_pin 50
+vmeas_clk  clk_pin   clk     0
+
+* ------------------------------------------------------------------------------
+* Enable at 20 ns, 200 ps edge
+* ------------------------------------------------------------------------------
+
+ven_src    en_src    0       pwl(0 0 20n 0 20.2n {vdd})
+ren        en_src    en_pin  50
+vmeas_en   en_pin    en      0
+
+* ------------------------------------------------------------------------------
+* Regulator and its 2.0 nF load capacitor
+* ------------------------------------------------------------------------------
+* nfet_01v8 gate capacitance is 7.03 fF/um2 at 0.7 V and tt, so 285 squares of
+* 10 um give 2.0 nF.
+
+xdut       vin 0 vout clk en vref vrefl vrefh ready dcm_regulator
+xcload     0 vout 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 m=285
+cw_ready   ready 0 50f

@@ -1,0 +1,37 @@
+* regulate  --  load steps and steady windows of the whole regulator
+* ------------------------------------------------------------------------------
+* regulate.sp  --  1 mA, step to 10 mA, 10 mA, step to 1 mA
+* ------------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/dcm_regulator.spice
+.include fixture.sp
+.param vdd=1.8
+
+* ------------------------------------------------------------------------------
+* Load: 1 mA, 10 mA from 350 ns, 1 mA from 750 ns, 10 ns edges
+* ------------------------------------------------------------------------------
+
+vmeas_load vout load 0
+iload      load 0 pwl(0 1m 350n 1m 360n 10m 750n 10m 760n 1m)
+.ic v(vout)=0.7
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.tran 100p 900n
+.save v(vout) i(vmeas_load) v(vin) i(vmeas_vin) v(vref) i(vmeas_vref) v(vrefl) i(vmeas_vrefl)
++     v(vrefh) i(vmeas_vrefh) v(clk) i(vmeas_clk) v(en) i(vmeas_en) v(ready)
++     v(xdut.clk_ctrl) v(xdut.above_lower) v(xdut.above_upper)
+
+.control
+set num_threads=1
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata regulate.dat v(vout) i(vmeas_load) v(vin) i(vmeas_vin) v(vref) i(vmeas_vref) v(vrefl) i(vmeas_vrefl) v(vrefh) i(vmeas_vrefh) v(clk) i(vmeas_clk) v(en) i(vmeas_en) v(ready) v(xdut.clk_ctrl) v(xdut.above_lower) v(xdut.above_upper)
+.endc
+
+.end

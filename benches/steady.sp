@@ -1,0 +1,37 @@
+* steady  --  whole regulator at a fixed load
+* ------------------------------------------------------------------------------
+* steady.sp  --  median output and input power at one load
+* ------------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/dcm_regulator.spice
+.include fixture.sp
+.param vdd=1.8
+.param iload=5m
+
+* ------------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------------
+
+vmeas_load vout load 0
+iload      load 0 dc {iload}
+.ic v(vout)=0.7
+
+* ------------------------------------------------------------------------------
+* Run: the last 200 ns are measured
+* ------------------------------------------------------------------------------
+
+.tran 100p 450n
+.save v(vout) v(vin) i(vmeas_vin) v(vref) i(vmeas_vref) v(vrefl) i(vmeas_vrefl)
++     v(vrefh) i(vmeas_vrefh) v(clk) i(vmeas_clk) v(en) i(vmeas_en)
+
+.control
+set num_threads=1
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata steady.dat v(vout) v(vin) i(vmeas_vin) v(vref) i(vmeas_vref) v(vrefl) i(vmeas_vrefl) v(vrefh) i(vmeas_vrefh) v(clk) i(vmeas_clk) v(en) i(vmeas_en)
+.endc
+
+.end

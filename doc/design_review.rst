@@ -1,0 +1,101 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  --  faults found in the plan and their fixes
+.. ------------------------------------------------------------------------------
+
+Design Review
+=============
+
+1. Result
+---------
+
+The plan was read by reviewers who had no part in it. They worked concrete cases through it by
+charge-balance arithmetic and reported only faults that they could show with a failing case. No
+circuit was simulated in that review. A second reading of the plan added case S1. The table below
+gives each finding, its severity, the fix that the design carries, and the test or row that covers
+it. Rows named in the last column are locked rows of ``signoff/regulator.toml`` unless they are
+marked as the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One shared code stepped by one each cycle and applied to the rising phase forms a double
+       integrator with about four cycles of delay. At tt and 10 mA it rang from code 3 to 11 with an
+       80 ns period and VOUT ran from 674 to 733 mV, so overrides fired every 80 to 130 ns.
+     - serious
+     - Each phase keeps its own code and steps it at its own turn. The word is combinational from
+       the live decision and latched by the phase, so the decision lands half a cycle later. 2 nF of
+       decap sits under the MIM arrays.
+     - Controller plant test at three corners (``make controller-test``, in CI). Rows
+       loop_stability, ripple_10ma, median_1ma, median_10ma, function, startup.
+   * - R2
+     - One phase forced to full scale commits up to 157 pC at fast and 1 mA, and with 1.5 cycles of
+       latency a second phase is forced before the first packet lands. The clamp ignored its own
+       on-time, so the two clamps chattered and a 10 to 1 mA step overshot by 91.5 mV.
+     - serious
+     - Half-cycle latency, four cycles of blanking of the opposite override and clamp, a clamp
+       mirrored to 8 mA with at most 40 pC a cycle, and the override-charge budget.
+     - Rows undershoot, overshoot and loop_stability at every corner.
+   * - R3
+     - About 38 ungated flip-flops made the controller 0.45 mW, and the no-load sum came to 1.05 to
+       1.2 mW against 1 mW.
+     - serious
+     - Clock gating of the code, trim and calibration registers, trim full scale at most 15 uA a
+       comparator, and 0.35 mW for the controller by OpenSTA.
+     - Row noload_power. The steady bench prints the OpenSTA figure (controller_mw).
+   * - R4
+     - Sixteen whole-circuit runs of 12.6 us came to 250 to 640 core-minutes, over CI's time on two
+       cores, and a 1.3 us start-up run could pass the default limit of one run.
+     - serious
+     - One regulate bench per corner carries both loads and both steps. Start-up runs 0.8 us, the
+       whole-circuit benches set 60 minutes, and CI's spice work is held at 200 core-minutes.
+     - The README's run table. Every whole-circuit bench runs in CI with its time limit.
+   * - R5
+     - A reference gate on 1 pF behind 1 kohm moves 3.4 mV at tail turn-on. In calibration both
+       gates share that node, so the kick is common-mode and is not trimmed, and each threshold sat
+       2 to 4 mV off.
+     - serious
+     - 20 pF of MIM on each reference input. The offset bench drives the signal input from a node as
+       stiff as VOUT.
+     - Rows offset_target, offset_lower and offset_upper (10 seeds at three corners).
+   * - R6
+     - With an LSB of up to 1.8 mV a 5-bit search leaves up to one LSB, and the carry at zero
+       offset has a sigma of 17% of an LSB with 3% unit sources.
+     - serious
+     - LSB of 1.0 to 1.5 mV, a built-in half-LSB offset, unit sources matched to 1%, and trim
+       current from the comparator's own bias.
+     - The offset rows at three corners. The offset bench prints the trim step.
+   * - R7
+     - At 1 mA one code unit carries more charge than a cycle of load, so the median sits 3.8 to
+       4.3 mV above the decision point and the error budget came to 11.3 mV.
+     - margin
+     - Dither bias budgeted at 3 mV with 4 nF of output capacitance, and the sampling-phase item
+       cut to 2 mV.
+     - Rows median_1ma at every corner.
+   * - R8
+     - When READY rises the latches still hold decisions taken with shorted inputs. Opposite stale
+       states can turn both clamps on (16 mA from VIN to VSS for about 3.8 ns).
+     - minor
+     - Calibration ends one cycle before READY, and the clamp and the override act only on
+       decisions sampled after the inputs reconnect.
+     - Controller calibration test. The clamp charge after READY in the startup bench is not built
+       yet and is listed in ``signoff/pending``.
+   * - R9
+     - An asynchronous clear at EN falling bypasses the dead time, so switch pairs overlap for 0.15
+       to 0.3 ns (5 to 10 pC of shoot-through).
+     - minor
+     - Each phase is parked at its own turn before the controller resets.
+     - Controller park test.
+   * - S1
+     - VIN rises with EN low, VOUT at 0 and CLK held low. The comparators sit in evaluation with
+       "below" latched and READY may power up at 1, so the source clamp drives VOUT towards VIN.
+     - serious
+     - Both clamp branches are gated by the EN pin in transistors, so EN low turns them off with no
+       clock.
+     - The project's own row clamp_off_en_low (clamp bench, EN low, CLK stopped).

@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* dcm_bias.spice  --  constant-gm bias with start-up, four sinks
+* ------------------------------------------------------------------------------
+
+.subckt dcm_bias vin vss ibias0 ibias1 ibias2 ibias3
+
+* ------------------------------------------------------------------------------
+* Beta multiplier core
+* ------------------------------------------------------------------------------
+XMP1   pg    pg    vin  vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16    $ wide, headroom at slow
+XMP2   ng    pg    vin  vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMN1   ng    ng    vss  vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16   $ near weak inversion, flat over corners
+XMN2   pg    ng    src  vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=46.4 ps=58   $ K = 8
+XR1    src   vss   vss sky130_fd_pr__res_high_po w=0.35 l=31                                         $ sets 2.5 uA
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+XMS1   kick  vss   vin  vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 0.3 uA
+XMS2   kick  ng    vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ releases the kick once running
+XMS3   vin   kick  ng   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Output sinks
+* ------------------------------------------------------------------------------
+XMO0   ibias0 ng   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29    $ 4x, 10 uA each
+XMO1   ibias1 ng   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
+XMO2   ibias2 ng   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
+XMO3   ibias3 ng   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+CWNG   ng     vss  5f
+CWPG   pg     vss  5f
+CWO0   ibias0 vss  50f
+CWO1   ibias1 vss  50f
+CWO2   ibias2 vss  50f
+CWO3   ibias3 vss  50f
+
+.ends dcm_bias

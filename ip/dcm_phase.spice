@@ -1,0 +1,102 @@
+* ------------------------------------------------------------------------------
+* dcm_phase.spice  --  one interleaved 2:1 converter phase
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Bit slice
+* ------------------------------------------------------------------------------
+* Enable latch, cell gating, drivers and the cell of one word bit. The latch
+* passes only while phi2 is high, so en never moves while phi1 or the dead time
+* after it can see it, and the gating cannot glitch.
+
+.subckt dcm_phase_bit vin vout vss phi1 phi2 gate gateb word units=1
+
+* enable latch
+XL1     word     gate     hold     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2     word     gateb    hold     vin   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL3     enb      hold     vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+XL4     enb      hold     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+XL5     en       enb      vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+XL6     en       enb      vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+XL7     en       gateb    hold     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL8     en       gate     hold     vin   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* series gating, NAND (phi1, en)
+XG1     ser_b    phi1     ga       vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+XG2     ga       en       vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+XG3     ser_b    phi1     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+XG4     ser_b    en       vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+
+* parallel gating, NOR (phi2, not en)
+XG5     par_b    phi2     vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+XG6     par_b    enb      vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+XG7     par_b    phi2     gb       vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+XG8     gb       enb      vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={units}
+
+* drivers and cell
+Xseries   vin vss ser_b ser_n ser_p         dcm_driver          units={units}
+Xparallel vin vss par_b par                 dcm_driver_parallel units={units}
+Xcell     vin vout vss ser_p ser_n par      dcm_sc_cell         units={units}
+
+* local wires
+Chold   hold     vss      1f
+Cen     en       vss      {2f+1f*units}
+Cenb    enb      vss      {2f+1f*units}
+Cser_b  ser_b    vss      {1f*units}
+Cpar_b  par_b    vss      {1f*units}
+
+.ends dcm_phase_bit
+
+* ------------------------------------------------------------------------------
+* Phase
+* ------------------------------------------------------------------------------
+
+.subckt dcm_phase vin vout vss clk word3 word2 word1 word0
+
+* clock input pair
+XK1     clkb     clk      vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2     clkb     clk      vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK3     clkin    clkb     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK4     clkin    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+Xnonoverlap vin vss clkin phi1 phi2 dcm_nonoverlap
+
+* ------------------------------------------------------------------------------
+* Latch gate
+* ------------------------------------------------------------------------------
+* Transparent while clk is low and phi2 is high. Closing follows the clock edge,
+* ahead of phi2 and phi1, and opening waits for phi2 after phi1 has fallen.
+
+XT1     gateb    clkb     tn       vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT2     tn       phi2     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT3     gateb    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT4     gateb    phi2     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT5     gate     gateb    vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT6     gate     gateb    vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* ------------------------------------------------------------------------------
+* Bit slices, word0 switches one capacitor unit
+* ------------------------------------------------------------------------------
+
+Xbit0   vin vout vss phi1 phi2 gate gateb word0 dcm_phase_bit units=1
+Xbit1   vin vout vss phi1 phi2 gate gateb word1 dcm_phase_bit units=2
+Xbit2   vin vout vss phi1 phi2 gate gateb word2 dcm_phase_bit units=4
+Xbit3   vin vout vss phi1 phi2 gate gateb word3 dcm_phase_bit units=8
+
+* ------------------------------------------------------------------------------
+* Output decoupling
+* ------------------------------------------------------------------------------
+* 28.2 pF per 1000 x 4 um gate at 0.7 V and tt, 18 give 0.51 nF.
+
+XDC     vss      vout     vss      vss   sky130_fd_pr__nfet_01v8 w=1000 l=4 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 m=18
+
+* phase-wide wires
+Cphi1   phi1     vss      20f
+Cphi2   phi2     vss      20f
+Cgate   gate     vss      10f
+Cgateb  gateb    vss      10f
+Cclk    clk      vss      5f
+Cclkb   clkb     vss      2f
+Cclkin  clkin    vss      2f
+
+.ends dcm_phase

@@ -1,0 +1,60 @@
+// -----------------------------------------------------------------------------
+// dcm_controller_cosim.sv  --  d_cosim wrapper of the controller
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// ngspice's Icarus shim keeps each port in one 32-bit word and hangs on a
+// wider one, so the 39 output bits leave as two ports. d_cosim numbers the
+// bits across ports in declaration order, so the node list is exactly that
+// of dout[38:0] = {dout_high, dout_low}.
+module dcm_controller_cosim (
+    input  wire [4:0]  din,
+    output wire [19:0] dout_high,
+    output wire [18:0] dout_low
+);
+
+    wire [4:0]  din_known;
+    wire [3:0]  phase_clk;
+    wire [15:0] word;
+    wire [4:0]  trim_target;
+    wire [4:0]  trim_lower;
+    wire [4:0]  trim_upper;
+    wire        cal;
+    wire        ready;
+    wire        clamp_source_en;
+    wire        clamp_sink_en;
+
+    // An adc_bridge input between in_low and in_high arrives as X, and a
+    // 0-X-1 clock would count two rising edges, so X and Z are read as 0.
+    for (genvar i = 0; i < 5; i++) begin : input_bit
+        assign din_known[i] = (din[i] === 1'b1);
+    end
+
+    dcm_controller controller (
+        .clk             (din_known[4]),
+        .en              (din_known[3]),
+        .above_target    (din_known[2]),
+        .above_lower     (din_known[1]),
+        .above_upper     (din_known[0]),
+        .phase_clk       (phase_clk),
+        .word            (word),
+        .trim_target     (trim_target),
+        .trim_lower      (trim_lower),
+        .trim_upper      (trim_upper),
+        .cal             (cal),
+        .ready           (ready),
+        .clamp_source_en (clamp_source_en),
+        .clamp_sink_en   (clamp_sink_en)
+    );
+
+    assign dout_high = {phase_clk, word};
+    assign dout_low  = {trim_target, trim_lower, trim_upper,
+                        cal, ready, clamp_source_en, clamp_sink_en};
+
+    // activity for the power estimate, written to the simulator's folder
+    initial begin
+        $dumpfile("controller.vcd");
+        $dumpvars(0, controller);
+    end
+
+endmodule

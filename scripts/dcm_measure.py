@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# dcm_measure.py  --  ripple, median, power and settling from bench data
+# ------------------------------------------------------------------------------
+"""Figures of the regulator's whole-circuit benches.
+
+Each bench writes its vectors with ngspice's wrdata (one time column, names in
+the first line) into its run folder. This script reads that file and prints
+each figure as `name = value`, or `name = failed` where the run cannot show it.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TARGET = 0.700          # V
+PERIOD = 20e-9          # phase period, s
+MASTER = 5e-9           # master clock period, s
+STEP = 10e-12           # resampling grid, s
+SETTLE_WINDOW = 100e-9  # median window of the start-up figure, s
+SETTLE_BAND = 10e-3     # V
+
+
+class MeasureError(Exception):
+    """The data is missing or garbled, so no figure can be trusted."""
+
+
+class NotShown(MeasureError):
+    """The run is sound but does not show this figure (it is printed as failed)."""
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def short_name(name):
+    """v(xdut.above_lower) -> v_above_lower, i(vmeas_vin) -> i_vin, others in lower case."""
+    match = re.fullmatch(r"([vi])\((?:vmeas_)?([\w.]+)\)", name.lower())
+    return f"{match[1]}_{match[2].split('.')[-1]}" if match else name.lower()
+
+
+def read_wrdata(path):
+    """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0].lower() != "time":
+        raise MeasureError(f"{path}: the first line must name the vectors, starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()[:60]}'") from None
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns where the header names {len(names)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a finite number")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {short_name(name): table[:, column] for column, name in enumerate(names)}
+
+
+def vector(data, name):
+    try:
+        return data[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the data has no vector {name}; it has {', '.join(sorted(data))}") from None
+
+
+# ------------------------------------------------------------------------------
+# Resampling, ripple and median
+# ------------------------------------------------------------------------------
+
+def resample(time, value, start, stop, step=STEP):
+    """The waveform on a uniform grid from start to stop, by linear interpolation."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] - step / 2 or stop > time[-1] + step / 2:
+        raise MeasureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run "
+                           f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    count = int(round((stop - start) / step))
+    grid = start + step * np.arange(count)
+    return grid, np.interp(grid, time, value)
+
+
+def whole_periods(start, stop, period=PERIOD):
+    periods = (stop - start) / period
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"window of {(stop - start) * 1e9:.4f} ns is not a whole number of "
+                           f"{period * 1e9:g} ns periods")
+    return int(round(periods))
+
+
+def ripple_and_median(time, value, start, stop):
+    """The 1% to 99% band and the median of the output resampled over whole phase periods."""
+    whole_periods(start, stop)
+    _, samples = resample(time, value, start, stop)
+    low, middle, high = np.percentile(samples, [1, 50, 99])
+    return high - low, middle
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def mean_power(time, volts, amps, start, stop):
+    """Average of volts * amps over the window (amps into the IP's pin)."""
+    grid, power = resample(time, volts * amps, start, stop)
+    return float(np.mean(power))
+
+
+def input_power(data, start, stop, pins):
+    """Average power into the IP through every named pin: {pin: watts}."""
+    time = vector(data, "time")
+    return {pin: mean_power(time, vector(data, f"v_{pin}"), vector(data, f"i_{pin}"), start, stop)
+            for pin in pins}
+
+
+def efficiency(output_watts, input_watts):
+    if input_watts <= 0:
+        raise MeasureError(f"input power {input_watts:g} W is not positive")
+    if output_watts < 0:
+        raise MeasureError(f"output power {output_watts:g} W is negative")
+    return output_watts / input_watts
+
+
+# ------------------------------------------------------------------------------
+# Events
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, rising):
+    """Times at which the waveform crosses level in one direction, interpolated."""
+    above = value > level
+    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (level - value[found]) / (value[found + 1] - value[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def load_steps(time, load, low, high):
+    """The start of the one rising and the one falling load step between two levels."""
+    middle = (low + high) / 2
+    up, down = crossings(time, load, middle, True), crossings(time, load, middle, False)
+    if len(up) != 1 or len(down) != 1 or down[0] < up[0]:
+        raise MeasureError(f"expected one step up then one step down through {middle * 1e3:g} mA, "
+                           f"found {len(up)} up and {len(down)} down")
+    rise = crossings(time, load, low + 0.1 * (high - low), True)
+    fall = crossings(time, load, high - 0.1 * (high - low), False)
+    return float(rise[rise <= up[0]][-1]), float(fall[fall <= down[0]][-1])
+
+
+def overrides(time, clock, above_lower, above_upper, start, stop, threshold):
+    """Master cycles in the window whose threshold decisions, read at rising clock edges, override the code."""
+    edges = crossings(time, clock, threshold, True)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) < round((stop - start) / MASTER) - 1:
+        raise MeasureError(f"only {len(edges)} clock edges in a window of {(stop - start) * 1e9:g} ns")
+    lower = np.interp(edges, time, above_lower) < threshold
+    upper = np.interp(edges, time, above_upper) > threshold
+    return int(np.count_nonzero(lower | upper))
+
+
+def settle_time(time, value, enable, ready_time, stop):
+    """Time from enable after which calibration is done and every 100 ns median is within the band.
+
+    The median at time t is that of the window ending at t. The run must go on for one more
+    window after the settling point, or the figure is not shown.
+    """
+    grid, samples = resample(time, value, enable, stop)
+    width = int(round(SETTLE_WINDOW / STEP))
+    hop = int(round(MASTER / STEP))
+    ends = np.arange(width, len(samples) + 1, hop)
+    if len(ends) == 0:
+        raise MeasureError("the run is shorter than one median window after enable")
+    medians = np.array([np.median(samples[end - width:end]) for end in ends])
+    times = grid[0] + ends * STEP
+    bad = np.nonzero(np.abs(medians - TARGET) > SETTLE_BAND)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if first >= len(ends):
+        raise NotShown("the last 100 ns median is outside the band")
+    settled = max(times[first], ready_time)
+    if stop - settled < SETTLE_WINDOW:
+        raise NotShown(f"settled at {(settled - enable) * 1e9:.1f} ns, too near the end of the run to show it")
+    return settled - enable
+
+
+# ------------------------------------------------------------------------------
+# Controller estimate
+# ------------------------------------------------------------------------------
+
+def controller_power(folder, corner, start, stop):
+    """The controller's power from OpenSTA over the window, in W, from the run's own activity."""
+    script = Path(__file__).with_name("controller_power.py")
+    vcd = Path(folder) / "controller.vcd"
+    if not vcd.is_file():
+        raise MeasureError(f"{vcd}: no controller activity dump")
+    done = subprocess.run([sys.executable, str(script), str(vcd), "--corner", corner,
+                           "--start", f"{start * 1e9:.3f}", "--stop", f"{stop * 1e9:.3f}"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"controller_power.py failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    for line in done.stdout.split("\n"):
+        name, _, number = line.partition("=")
+        if name.strip() == "controller_mw":
+            try:
+                return float(number) * 1e-3
+            except ValueError:
+                break
+    raise MeasureError("controller_power.py printed no controller_mw")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+PINS = ("vin", "vref", "vrefl", "vrefh", "clk", "en")
+
+
+def steady_window(data):
+    """The last 10 phase periods of the run."""
+    stop = float(vector(data, "time")[-1])
+    return stop - 10 * PERIOD, stop
+
+
+def bench_steady(data, corner, folder):
+    start, stop = steady_window(data)
+    time, vout = vector(data, "time"), vector(data, "v_vout")
+    ripple, median = ripple_and_median(time, vout, start, stop)
+    pins = input_power(data, start, stop, PINS)
+    logic = controller_power(folder, corner, start, stop)
+    return {"median_error_mv": (median - TARGET) * 1e3, "ripple_mv": ripple * 1e3,
+            "pin_mw": (sum(pins.values()) + logic) * 1e3, "controller_mw": logic * 1e3,
+            "vin_mw": pins["vin"] * 1e3}
+
+
+def bench_regulate(data, corner, folder):
+    time, vout, load = vector(data, "time"), vector(data, "v_vout"), vector(data, "i_load")
+    up, down = load_steps(time, load, 1e-3, 10e-3)
+    light, heavy = (up - 10 * PERIOD, up), (down - 10 * PERIOD, down)
+    clock, lower, upper = vector(data, "v_clk_ctrl"), vector(data, "v_above_lower"), vector(data, "v_above_upper")
+    threshold = float(np.median(vector(data, "v_vin"))) / 2
+    figures = {}
+    for name, (start, stop) in (("1ma", light), ("10ma", heavy)):
+        ripple, median = ripple_and_median(time, vout, start, stop)
+        figures[f"median_{name}_error_mv"] = (median - TARGET) * 1e3
+        figures[f"ripple_{name}_mv"] = ripple * 1e3
+    start, stop = heavy
+    pins = input_power(data, start, stop, PINS)
+    logic = controller_power(folder, corner, start, stop)
+    output = mean_power(time, vout, load, start, stop)
+    figures["efficiency_10ma_pct"] = efficiency(output, sum(pins.values()) + logic) * 100
+    figures["controller_10ma_mw"] = logic * 1e3
+    after_up = (time >= up) & (time <= down)
+    after_down = time >= down
+    figures["undershoot_mv"] = (TARGET - float(np.min(vout[after_up]))) * 1e3
+    figures["overshoot_mv"] = (float(np.max(vout[after_down])) - TARGET) * 1e3
+    figures["overrides"] = sum(overrides(time, clock, lower, upper, start, stop, threshold)
+                               for start, stop in (light, heavy))
+    return figures
+
+
+def bench_startup(data, corner, folder):
+    time, vout = vector(data, "time"), vector(data, "v_vout")
+    threshold = float(np.median(vector(data, "v_vin"))) / 2
+    enable = crossings(time, vector(data, "v_en"), threshold, True)
+    ready = crossings(time, vector(data, "v_ready"), threshold, True)
+    if len(enable) != 1:
+        raise MeasureError(f"expected one rising edge of EN, found {len(enable)}")
+    if len(ready) == 0:
+        raise NotShown("READY never rose")
+    figures = {"ready_ns": (float(ready[-1]) - float(enable[0])) * 1e9}
+    try:
+        figures["settle_ns"] = settle_time(time, vout, float(enable[0]), float(ready[-1]), float(time[-1])) * 1e9
+    except NotShown as reason:
+        figures["settle_ns"] = None
+        print(f"note: settle_ns not shown: {reason}")
+    return figures
+
+
+BENCHES = {"steady": (bench_steady, ("median_error_mv", "pin_mw")),
+           "regulate": (bench_regulate, ("median_1ma_error_mv", "median_10ma_error_mv", "ripple_10ma_mv",
+                                         "efficiency_10ma_pct", "undershoot_mv", "overshoot_mv", "overrides")),
+           "startup": (bench_startup, ("settle_ns",))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    function, names = BENCHES[arguments.bench]
+    try:
+        data = read_wrdata(arguments.data or folder / f"{arguments.bench}.dat")
+        figures = function(data, arguments.corner, folder)
+    except NotShown as reason:
+        figures = dict.fromkeys(names)
+        print(f"note: {arguments.bench} figures not shown: {reason}")
+    except MeasureError as error:
+        for name in names:
+            print(f"{name} = failed")
+        print(f"error: measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if value is None:
+            print(f"{name} = failed")
+        else:
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

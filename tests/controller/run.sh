@@ -1,0 +1,95 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# run.sh  --  controller tests in Icarus
+# ------------------------------------------------------------------------------
+set -u
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+build=${CONTROLLER_TEST_BUILD:-$root/build/controller_test}
+tests=$root/tests/controller
+rtl=("$root/rtl/dcm_clock_gate.sv" "$root/rtl/dcm_word_select.sv" "$root/rtl/dcm_controller.sv")
+defines=()
+
+fail_to_run() {
+    echo "controller tests cannot run: $*" >&2
+    exit 2
+}
+
+# --gate runs the same tests on the synthesized netlist with the kit's models
+if [ "${1:-}" = "--gate" ]; then
+    models=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+    netlist=$root/build/rtl/dcm_controller.synth.v
+    [ -f "$netlist" ] || fail_to_run "$netlist is missing (make synth)"
+    [ -f "$models/sky130_fd_sc_hd.v" ] || fail_to_run "the kit's cell models are missing"
+    rtl=("$netlist" "$models/primitives.v" "$models/sky130_fd_sc_hd.v")
+    defines=(-DGATE_LEVEL -DFUNCTIONAL "-DUNIT_DELAY=#0.1")
+    build=$build/gate
+elif [ $# -gt 0 ]; then
+    fail_to_run "unknown option $1"
+fi
+
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null || fail_to_run "$tool is not on PATH"
+done
+mkdir -p "$build" || fail_to_run "cannot create $build"
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+compile() {
+    local top=$1
+    shift
+    iverilog -g2012 -Wall "${defines[@]}" -s "$top" -o "$build/$top.vvp" "${rtl[@]}" "$@" \
+        > "$build/$top.compile.log" 2>&1 \
+        || { cat "$build/$top.compile.log" >&2; fail_to_run "$top does not compile"; }
+}
+
+compile plant_test       "$tests/dcm_plant.sv" "$tests/plant_test.sv"
+compile calibration_test "$tests/dcm_plant.sv" "$tests/calibration_test.sv"
+compile park_test        "$tests/dcm_plant.sv" "$tests/park_test.sv"
+compile override_test    "$tests/override_test.sv"
+compile reset_test       "$tests/reset_test.sv"
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+# Each test prints one count; a test that ends without it could not run.
+failures=0
+
+figure() {
+    local name=$1 log=$2 value
+    value=$(sed -n "s/^$name = \([0-9][0-9]*\)$/\1/p" "$log" | tail -1)
+    [ -n "$value" ] || fail_to_run "$(basename "$log" .log) printed no $name"
+    echo "$value"
+}
+
+simulate() {
+    local log=$1
+    shift
+    (cd "$build" && vvp -n "$@") > "$log" 2>&1
+    grep -E '^(plant |calibration case|park drop|override:|.*FAIL)' "$log"
+}
+
+for corner in tt slow fast; do
+    for load in 1 5 10; do
+        log=$build/plant_${corner}_${load}.log
+        simulate "$log" plant_test.vvp "+corner=$corner" "+load=$load"
+        failures=$((failures + $(figure plant_failures "$log")))
+    done
+done
+
+simulate "$build/calibration_test.log" calibration_test.vvp
+failures=$((failures + $(figure calibration_failures "$build/calibration_test.log")))
+
+simulate "$build/park_test.log" park_test.vvp
+failures=$((failures + $(figure park_failures "$build/park_test.log")))
+
+simulate "$build/override_test.log" override_test.vvp
+failures=$((failures + $(figure override_failures "$build/override_test.log")))
+
+simulate "$build/reset_test.log" reset_test.vvp
+failures=$((failures + $(figure reset_failures "$build/reset_test.log")))
+unknown=$(figure unknown_outputs "$build/reset_test.log")
+
+echo "failures = $failures"
+echo "unknown_outputs = $unknown"
