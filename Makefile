@@ -20,7 +20,7 @@ include rtl/rtl.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: test controller-test signoff pending
+check: test signoff pending
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

@@ -21,7 +21,7 @@ vclk_src clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 rclk     clk_src clk 50
 
 * EN stays low for the pre-calibration ramp, then starts calibration
-ven_src  en_src  0 pwl(0 0 285n 0 285.2n {vdd})
+ven_src  en_src  0 pwl(0 0 165n 0 165.2n {vdd})
 ren      en_src  en 50
 cen      en      0 10f
 
@@ -39,9 +39,9 @@ rref_u   ref_u_src ref_upper  1k
 * Signal inputs, each as stiff as the output node
 * ------------------------------------------------------------------------------
 * Every input follows its own reference plus one common sweep: -15 to +15 mV
-* before calibration (0.63 mV a decision), held during calibration, then
+* before calibration (1.25 mV a decision), held during calibration, then
 * -5 to +5 mV at 0.25 mV a decision.
-vsweep   sweep 0 pwl(0 -15m 40n -15m 280n 15m 285n -6m 370n -5m 570n 5m 580n 5m)
+vsweep   sweep 0 pwl(0 -15m 40n -15m 160n 15m 165n -6m 250n -5m 450n 5m 460n 5m)
 esig_t   sig_t_src 0 vol='0.700 + v(sweep)'
 esig_l   sig_l_src 0 vol='0.675 + v(sweep)'
 esig_u   sig_u_src 0 vol='0.725 + v(sweep)'
@@ -103,18 +103,18 @@ save v(level) v(above_target) v(above_lower) v(above_upper) v(sweep)
 +    v(inp_target) v(ref_target) v(inp_lower) v(ref_lower) v(inp_upper) v(ref_upper)
 +    v(tt4) v(tt3) v(tt2) v(tt1) v(tt0) v(tl4) v(tl3) v(tl2) v(tl1) v(tl0)
 +    v(tu4) v(tu3) v(tu2) v(tu1) v(tu0)
-tran 20p 580n
+tran 20p 460n
 
-* supply from a probe, sweep rates from the sweep source
+* supply level from a probe, sweep rates as set in vsweep
 meas tran supply_level find v(level) at=1n
 let half = supply_level / 2
-let step_pre = (30m / 240n) * 5n / 2
+let step_pre = (30m / 120n) * 5n / 2
 let step_cal = (10m / 200n) * 5n / 2
 
 * before calibration
-meas tran cross_pre_t when v(above_target)=$&half rise=1 from=60n to=282n
-meas tran cross_pre_l when v(above_lower)=$&half  rise=1 from=60n to=282n
-meas tran cross_pre_u when v(above_upper)=$&half  rise=1 from=60n to=282n
+meas tran cross_pre_t when v(above_target)=$&half rise=1 from=60n to=162n
+meas tran cross_pre_l when v(above_lower)=$&half  rise=1 from=60n to=162n
+meas tran cross_pre_u when v(above_upper)=$&half  rise=1 from=60n to=162n
 let at_pre_t = cross_pre_t - 1n
 let at_pre_l = cross_pre_l - 1n
 let at_pre_u = cross_pre_u - 1n
@@ -126,9 +126,9 @@ meas tran in_pre_u find v(inp_upper)  at=$&at_pre_u
 meas tran rf_pre_u find v(ref_upper)  at=$&at_pre_u
 
 * after calibration
-meas tran cross_cal_t when v(above_target)=$&half rise=1 from=385n to=575n
-meas tran cross_cal_l when v(above_lower)=$&half  rise=1 from=385n to=575n
-meas tran cross_cal_u when v(above_upper)=$&half  rise=1 from=385n to=575n
+meas tran cross_cal_t when v(above_target)=$&half rise=1 from=265n to=455n
+meas tran cross_cal_l when v(above_lower)=$&half  rise=1 from=265n to=455n
+meas tran cross_cal_u when v(above_upper)=$&half  rise=1 from=265n to=455n
 let at_cal_t = cross_cal_t - 1n
 let at_cal_l = cross_cal_l - 1n
 let at_cal_u = cross_cal_u - 1n
@@ -140,21 +140,21 @@ meas tran in_cal_u find v(inp_upper)  at=$&at_cal_u
 meas tran rf_cal_u find v(ref_upper)  at=$&at_cal_u
 
 * calibrated codes
-meas tran code_t4 find v(tt4) at=575n
-meas tran code_t3 find v(tt3) at=575n
-meas tran code_t2 find v(tt2) at=575n
-meas tran code_t1 find v(tt1) at=575n
-meas tran code_t0 find v(tt0) at=575n
-meas tran code_l4 find v(tl4) at=575n
-meas tran code_l3 find v(tl3) at=575n
-meas tran code_l2 find v(tl2) at=575n
-meas tran code_l1 find v(tl1) at=575n
-meas tran code_l0 find v(tl0) at=575n
-meas tran code_u4 find v(tu4) at=575n
-meas tran code_u3 find v(tu3) at=575n
-meas tran code_u2 find v(tu2) at=575n
-meas tran code_u1 find v(tu1) at=575n
-meas tran code_u0 find v(tu0) at=575n
+meas tran code_t4 find v(tt4) at=455n
+meas tran code_t3 find v(tt3) at=455n
+meas tran code_t2 find v(tt2) at=455n
+meas tran code_t1 find v(tt1) at=455n
+meas tran code_t0 find v(tt0) at=455n
+meas tran code_l4 find v(tl4) at=455n
+meas tran code_l3 find v(tl3) at=455n
+meas tran code_l2 find v(tl2) at=455n
+meas tran code_l1 find v(tl1) at=455n
+meas tran code_l0 find v(tl0) at=455n
+meas tran code_u4 find v(tu4) at=455n
+meas tran code_u3 find v(tu3) at=455n
+meas tran code_u2 find v(tu2) at=455n
+meas tran code_u1 find v(tu1) at=455n
+meas tran code_u0 find v(tu0) at=455n
 
 let precal_target_mv = (in_pre_t - rf_pre_t - step_pre) * 1000
 let precal_lower_mv  = (in_pre_l - rf_pre_l - step_pre) * 1000

@@ -16,7 +16,7 @@ XR1    src   vss   vss sky130_fd_pr__res_high_po w=0.35 l=31                    
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-XMS1   kick  vss   vin  vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 0.3 uA
+XMS1   kick  vss   vin  vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak pull-up, about 0.4 uA; w=0.42 at l=20 fails at ss
 XMS2   kick  ng    vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ releases the kick once running
 XMS3   vin   kick  ng   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

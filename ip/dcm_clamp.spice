@@ -11,16 +11,19 @@ XMPD   ibias ibias vin  vin sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1   ad=0.58
 XMPR   nref  ibias vin  vin sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 10 uA into the nmos diode
 XMND   nref  nref  vss  vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  nf=1   ad=0.73 as=0.73 pd=5.58 ps=5.58    $ narrower diodes lose the ratio at slow
 
+* The big mirrors are m copies of one 10 um finger, because a single instance
+* wider than the model bins (about 1000 um) finds no model.
+
 * ------------------------------------------------------------------------------
 * Source branch
 * ------------------------------------------------------------------------------
-XMPO   psrc  ibias vin  vin sky130_fd_pr__pfet_01v8 w=2040 l=0.3  nf=204 ad=296 as=299 pd=59.2 ps=80    $ 800x, 8 mA
-XMPS   vout  fireb psrc vin sky130_fd_pr__pfet_01v8 w=200  l=0.15 nf=20  ad=29  as=32  pd=5.8  ps=26    $ 0.1 V at 8 mA, slow
+XMPO   psrc  ibias vin  vin sky130_fd_pr__pfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=200 $ 700x, 7 mA in 10 um fingers
+XMPS   vout  fireb psrc vin sky130_fd_pr__pfet_01v8 w=240  l=0.18 nf=20  ad=34.8 as=38.4 pd=7.0 ps=31.2  $ 0.1 V at 8 mA, slow; l=0.18 cuts the off leakage at fast from 1.5 uA to 10 nA
 
 * ------------------------------------------------------------------------------
 * Sink branch
 * ------------------------------------------------------------------------------
-XMNO   nsnk  nref  vss  vss sky130_fd_pr__nfet_01v8 w=1500 l=0.3  nf=150 ad=218 as=220 pd=43.5 ps=64    $ 800x, 8 mA
+XMNO   nsnk  nref  vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=180 $ 700x, 7 mA in 10 um fingers
 XMNS   vout  fire  nsnk vss sky130_fd_pr__nfet_01v8 w=100  l=0.15 nf=10  ad=14.5 as=16 pd=2.9  ps=13    $ 0.1 V at 8 mA, slow
 
 * ------------------------------------------------------------------------------
@@ -28,9 +31,15 @@ XMNS   vout  fire  nsnk vss sky130_fd_pr__nfet_01v8 w=100  l=0.15 nf=10  ad=14.5
 * ------------------------------------------------------------------------------
 * The idle mirrors sit in triode, so their channel charge hits the mirror
 * gates at every switch edge. An opposite edge through a small MIM cancels
-* most of it. Bottom plates on the quiet gates, with their 2 % parasitic.
-XCKP   sgd   ibias sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 0.2 pF, matched to the source kick
-XCKN   kg    nref  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 0.2 pF, matched to the sink kick
+* most of it. The opposite edges come from small inverters on the switch
+* gates, so that they line up with the switch. Bottom plates sit on the
+* quiet gates, with their 2 % parasitic.
+XMK1   fire_lag_source fireb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives 0.23 pF
+XMK2   fire_lag_source fireb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK3   fire_lag_sink   fire  vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK4   fire_lag_sink   fire  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCKP   fire_lag_source ibias sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9                                          $ 0.2 pF, matched to the source kick
+XCKN   fire_lag_sink   nref  sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3                                        $ 0.26 pF, matched to the sink kick
 CPKP   ibias vss   4f
 CPKN   nref  vss   4f
 

@@ -102,7 +102,7 @@ XMJ4   trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 
 * its parameter check.
 * The m copies of a bit share one mismatch draw, so mult scales that draw
 * as for independent units. The switches are cascodes in saturation and are
-* scaled with their bits, so their settling charge is binary weighted too.
+* copies of one unit switch, so their settling charge is binary weighted too.
 XMU0   tk0 tref vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1  mult=1   $ 10 um2 at 0.4 V overdrive, 1 % by Pelgrom
 XMU1   tk1 tref vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2  mult=2 
 XMU2   tk2 tref vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4  mult=4 
@@ -116,16 +116,16 @@ XMH    th   tref vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.1
 XMHS   dip  calb th  vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * steering switches
-XMW0P  dip trim0  tk0 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 2^k units wide, l=0.5 keeps the drain of the sources high
-XMW0N  din trim0b tk0 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMW1P  dip trim1  tk1 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMW1N  din trim1b tk1 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMW2P  dip trim2  tk2 vin sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 nf=2 ad=0.244 as=0.487 pd=0.58 ps=2.84
-XMW2N  din trim2b tk2 vin sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 nf=2 ad=0.244 as=0.487 pd=0.58 ps=2.84
-XMW3P  dip trim3  tk3 vin sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 nf=4 ad=0.487 as=0.731 pd=1.16 ps=3.42
-XMW3N  din trim3b tk3 vin sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 nf=4 ad=0.487 as=0.731 pd=1.16 ps=3.42
-XMW4P  dip trim4  tk4 vin sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 nf=8 ad=0.974 as=1.218 pd=2.32 ps=4.58
-XMW4N  din trim4b tk4 vin sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 nf=8 ad=0.974 as=1.218 pd=2.32 ps=4.58
+XMW0P  dip trim0  tk0 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ one per unit, l=0.5 keeps the drain of the sources high
+XMW0N  din trim0b tk0 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 
+XMW1P  dip trim1  tk1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 
+XMW1N  din trim1b tk1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 
+XMW2P  dip trim2  tk2 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 
+XMW2N  din trim2b tk2 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 
+XMW3P  dip trim3  tk3 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 
+XMW3N  din trim3b tk3 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 
+XMW4P  dip trim4  tk4 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+XMW4N  din trim4b tk4 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
 
 * ------------------------------------------------------------------------------
 * Reference decoupling

@@ -25,7 +25,7 @@ xcore vin vss vout clk en vref vrefl vrefh ready
 
 asense [clk_ctrl en above_target above_lower above_upper]
 +      [clk_d en_d target_d lower_d upper_d] sense
-.model sense adc_bridge (in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1e-12 fall_delay=1e-12)
+.model sense adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 
 acontrol [clk_d en_d target_d lower_d upper_d]
 +        [phase_clk3_d phase_clk2_d phase_clk1_d phase_clk0_d

@@ -42,7 +42,7 @@ xclamp   vin vout 0 ibias3 en allow allow above_lower above_upper dcm_clamp
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save i(vmeter) i(vsupply)
+save i(vmeter) i(vsupply) v(level)
 tran 10p 250n
 meas tran source_current avg i(vmeter) from=152n to=154n
 meas tran sink_current   avg i(vmeter) from=202n to=204n
@@ -50,10 +50,11 @@ meas tran source_charge integ i(vmeter) from=149n to=160n
 meas tran sink_charge   integ i(vmeter) from=199n to=210n
 meas tran idle_current  avg i(vsupply) from=120n to=145n
 meas tran supply_level find v(level) at=1n
-let source_ma = source_current*1000
-let sink_ma = -sink_current*1000
-let source_pc = source_charge*1e12
-let sink_pc = -sink_charge*1e12
+* the meter reads current into the clamp's output pin
+let source_ma = -source_current*1000
+let sink_ma = sink_current*1000
+let source_pc = -source_charge*1e12
+let sink_pc = sink_charge*1e12
 let idle_uw = -idle_current*supply_level*1e6
 echo "source_ma = $&source_ma"
 echo "sink_ma = $&sink_ma"

@@ -7,7 +7,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.71
-.param trip=0.2m
+.param trip=-0.9m
 .param overdrive=2m
 .include ../../ip/dcm_comparator.spice
 
@@ -45,13 +45,12 @@ save v(clk) v(out) v(level) i(vsupply)
 tran 5p 41n
 meas tran supply_level find v(level) at=1n
 let half = supply_level/2
-meas tran clock_rise when v(clk)=$&half rise=7
-meas tran out_rise   when v(out)=$&half rise=3
-meas tran clock_next when v(clk)=$&half rise=8
-meas tran out_fall   when v(out)=$&half fall=3
+* the input is above the trip point at the edges of 26 ns and below at 31 ns
+meas tran delay_rise trig v(clk) val=$&half rise=1 td=25n targ v(out) val=$&half rise=1 td=25n
+meas tran delay_fall trig v(clk) val=$&half rise=1 td=30n targ v(out) val=$&half fall=1 td=30n
 meas tran supply_current avg i(vsupply) from=10n to=40n
-let delay_rise_ns = (out_rise - clock_rise)*1e9
-let delay_fall_ns = (out_fall - clock_next)*1e9
+let delay_rise_ns = delay_rise*1e9
+let delay_fall_ns = delay_fall*1e9
 let power_uw = -supply_current*supply_level*1e6
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"

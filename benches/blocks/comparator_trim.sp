@@ -40,14 +40,23 @@ cout     out 0 15f
 set num_threads=1
 save v(out) v(level)
 op
-let supply_level = v(level)
+set level = "$&v(level)"
+destroy all
+* vectors made here live in the constant plot and survive destroy all
+let c = 0
+let low = 0
+let high = 0
+let middle = 0
+let n = 0
+let result = 0
+let trip = 0
 foreach code 0 8 15 16 24 31
   let c = $code
-  alter vtrim4 dc = floor(c/16)*supply_level
-  alter vtrim3 dc = (floor(c/8)-2*floor(c/16))*supply_level
-  alter vtrim2 dc = (floor(c/4)-2*floor(c/8))*supply_level
-  alter vtrim1 dc = (floor(c/2)-2*floor(c/4))*supply_level
-  alter vtrim0 dc = (c-2*floor(c/2))*supply_level
+  alter vtrim4 dc = floor(c/16)*$level
+  alter vtrim3 dc = (floor(c/8)-2*floor(c/16))*$level
+  alter vtrim2 dc = (floor(c/4)-2*floor(c/8))*$level
+  alter vtrim1 dc = (floor(c/2)-2*floor(c/4))*$level
+  alter vtrim0 dc = (c-2*floor(c/2))*$level
   let low = -0.05
   let high = 0.05
   let n = 0
@@ -56,7 +65,9 @@ foreach code 0 8 15 16 24 31
     alter vinp dc = 0.7 + middle
     tran 20p 12n
     meas tran decision find v(out) at=11.5n
-    if decision > supply_level/2
+    let result = decision
+    destroy all
+    if result > $level/2
       let high = middle
     else
       let low = middle

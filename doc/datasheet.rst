@@ -1,0 +1,141 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  --  DCM 2:1 switched-capacitor regulator
+.. ------------------------------------------------------------------------------
+
+DCM 2:1 Switched-Capacitor Regulator
+====================================
+
+1. Description
+--------------
+
+The regulator converts a 1.71 to 1.89 V supply to 0.7 V for 1 to 10 mA of digital load. It is a
+fully integrated 2:1 series-parallel converter with four phases, staggered by 5 ns and switched at
+50 MHz from a 200 MHz master clock. Each phase holds four binary-weighted cells of 1, 2, 4 and 8
+capacitor units (about 10.7 pF of MIM each). A disabled cell stays in its parallel state, so it
+moves no charge and draws no gate drive.
+
+The output is regulated by dithered capacitance modulation, in the manner of the flying-capacitance
+dithering of "A Fully-Integrated 40-Phase Flying-Capacitance-Dithered Switched-Capacitor Voltage
+Regulator with 6mV Output Ripple" (Bang et al., section "Proposed Technique"). Each phase keeps its
+own 4-bit code. At its turn the code steps by one on the target comparator's decision, and the
+word that the phase latches is its code stepped by the decision of half a cycle earlier. Charge
+therefore arrives in packets of one capacitor unit every 5 ns. Outside the window of 0.675 to
+0.725 V the phase that turns takes full scale or zero, and a push-pull shunt clamp fires. For four
+master cycles after an override ends, the opposite override and clamp are blanked, and no code
+steps against the override.
+
+At enable, each comparator's signal input is shorted to its reference and its 5-bit offset trim
+is found by binary search, all three at once, in ten master cycles. READY rises one cycle after
+the inputs reconnect.
+
+2. Pins
+-------
+
+The pins of the IP are listed below. Logic levels are VIN and VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VIN, VSS
+     - supply
+     - 1.71 to 1.89 V and ground
+   * - VOUT
+     - output
+     - 0.7 V, 1 to 10 mA, on 2 nF of external decoupling
+   * - CLK
+     - input
+     - 200 MHz master clock
+   * - EN
+     - input
+     - low parks every cell phase by phase, then resets the controller, and turns the clamp off
+   * - VREF, VREFL, VREFH
+     - input
+     - 0.700, 0.675 and 0.725 V, each with 20 pF of decoupling inside
+   * - READY
+     - output
+     - calibration finished, modulation running
+
+3. Operating Conditions
+-----------------------
+
+The IP is specified over the conditions below, and signed off at the three corners that follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Ambient
+     - -40 to 85 C
+   * - Load
+     - 1 to 10 mA, steps with 10 ns edges
+   * - Output decoupling
+     - 2 nF of nfet_01v8 gate capacitance outside, 2 nF inside
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.71 V
+     - -40 C
+     - low
+   * - fast
+     - ff
+     - 1.89 V
+     - 85 C
+     - high
+
+4. Performance
+--------------
+
+PERFORMANCE
+
+5. Blocks
+---------
+
+Each analog block is one SPICE subcircuit under ``ip/``. Their contents and device counts are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - MOSFETs
+   * - dcm_phase
+     - enable latch, non-overlap generator, gating, tapered drivers, four cells, 0.5 nF decap
+     - 173
+   * - dcm_sc_cell
+     - flying MIM capacitor and switches S1 to S4, sized to 12 ohm at full code and slow
+     - 4
+   * - dcm_comparator
+     - PMOS-input pair on a static tail, dynamic latch, SR latch, 5-bit trim, 20 pF reference cap
+     - 67
+   * - dcm_bias
+     - constant-gm beta multiplier on res_high_po with start-up, four 10 uA sinks
+     - 11
+   * - dcm_clamp
+     - 8 mA source and sink mirrored from the bias, gated by EN, READY and blanking
+     - 27
+   * - dcm_clock_buffer
+     - CLK buffer, comparator clock (inverted) and controller clock
+     - 8
+
+The whole circuit holds 943 MOSFETs. The controller is SystemVerilog under ``rtl/`` (see
+``rtl/README.md``) and runs in ngspice through d_cosim.

@@ -11,7 +11,9 @@ Each phase keeps its own code. The word that a phase latches is combinational fr
 comparator decisions: full scale below the lower threshold, zero above the upper one, and
 otherwise its code plus one (VOUT below target) or minus one (VOUT above target). The code then
 takes the stepped value at the falling edge after the phase rises, so the override acts on the
-applied word only.
+applied word only. For four cycles after an override ends, the opposite override and clamp are
+blanked, and no code steps against the override (down after full scale, up after zero), so the
+codes do not unlearn the charge that the override has just committed.
 
 The sources are listed below.
 
