@@ -38,10 +38,10 @@ rref_u   ref_u_src ref_upper  1k
 * ------------------------------------------------------------------------------
 * Signal inputs, each as stiff as the output node
 * ------------------------------------------------------------------------------
-* Every input follows its own reference plus one common sweep: -15 to +15 mV
-* before calibration (1.25 mV a decision), held during calibration, then
+* Every input follows its own reference plus one common sweep: -25 to +25 mV
+* before calibration (2.1 mV a decision), held during calibration, then
 * -5 to +5 mV at 0.25 mV a decision.
-vsweep   sweep 0 pwl(0 -15m 40n -15m 160n 15m 165n -6m 250n -5m 450n 5m 460n 5m)
+vsweep   sweep 0 pwl(0 -25m 40n -25m 160n 25m 165n -6m 250n -5m 450n 5m 460n 5m)
 esig_t   sig_t_src 0 vol='0.700 + v(sweep)'
 esig_l   sig_l_src 0 vol='0.675 + v(sweep)'
 esig_u   sig_u_src 0 vol='0.725 + v(sweep)'
@@ -108,13 +108,13 @@ tran 20p 460n
 * supply level from a probe, sweep rates as set in vsweep
 meas tran supply_level find v(level) at=1n
 let half = supply_level / 2
-let step_pre = (30m / 120n) * 5n / 2
+let step_pre = (50m / 120n) * 5n / 2
 let step_cal = (10m / 200n) * 5n / 2
 
 * before calibration
-meas tran cross_pre_t when v(above_target)=$&half rise=1 from=60n to=162n
-meas tran cross_pre_l when v(above_lower)=$&half  rise=1 from=60n to=162n
-meas tran cross_pre_u when v(above_upper)=$&half  rise=1 from=60n to=162n
+meas tran cross_pre_t when v(above_target)=$&half rise=1 from=45n to=162n
+meas tran cross_pre_l when v(above_lower)=$&half  rise=1 from=45n to=162n
+meas tran cross_pre_u when v(above_upper)=$&half  rise=1 from=45n to=162n
 let at_pre_t = cross_pre_t - 1n
 let at_pre_l = cross_pre_l - 1n
 let at_pre_u = cross_pre_u - 1n

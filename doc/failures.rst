@@ -56,7 +56,13 @@ run), its cause and its fix.
    about 60 in the 30 offset runs, against 200. Fix: the start-up run was cut from 0.8 to 0.6 us
    (the slowest corner settles at 345 ns, and the figure needs one more 100 ns window after it),
    the steady run from 0.45 to 0.40 us, and the pre-calibration ramp of the offset bench from 240
-   to 120 ns (1.25 mV a decision, a reported figure only).
+   to 120 ns (a reported figure only).
+
+2.4 Pre-calibration trip point outside the shortened ramp
+   In the first CI run after that cut, one fast sample found no pre-calibration trip point of the
+   upper comparator, so its calibrated figures were void too. Cause: the shortened ramp was only
+   looked at from -10 mV. Fix: the ramp runs from -25 to +25 mV (2.1 mV a decision) and is read
+   from its start.
 
 3. Comparators, Bias and Clamp
 ------------------------------
