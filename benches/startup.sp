@@ -19,7 +19,7 @@ rload      vout 0 70
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 100p 600n
+.tran 100p 800n
 .save v(vout) v(vin) v(en) v(ready)
 
 .control

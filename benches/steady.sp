@@ -21,7 +21,7 @@ iload      load 0 dc {iload}
 * Run: the last 200 ns are measured
 * ------------------------------------------------------------------------------
 
-.tran 100p 400n
+.tran 100p 450n
 .save v(vout) v(vin) i(vmeas_vin) v(vref) i(vmeas_vref) v(vrefl) i(vmeas_vrefl)
 +     v(vrefh) i(vmeas_vrefh) v(clk) i(vmeas_clk) v(en) i(vmeas_en)
 

@@ -52,11 +52,12 @@ run), its cause and its fix.
    bench at tt then had no override in its steady windows.
 
 2.3 CI's spice work over its budget
-   The first whole run of the sign-off took 162 core-minutes in the whole-circuit benches and
-   about 60 in the 30 offset runs, against 200. Fix: the start-up run was cut from 0.8 to 0.6 us
-   (the slowest corner settles at 345 ns, and the figure needs one more 100 ns window after it),
-   the steady run from 0.45 to 0.40 us, and the pre-calibration ramp of the offset bench from 240
-   to 120 ns (a reported figure only).
+   The first whole run of the sign-off, with eight runs sharing the machine, took 162
+   core-minutes in the whole-circuit benches and about 60 in the 30 offset runs, against 200. Fix:
+   the pre-calibration ramp of the offset bench was cut from 240 to 120 ns (a reported figure
+   only). The start-up and steady runs were cut to 0.6 and 0.40 us at first, but the shorter
+   steady run left the ringing at 5 mA and the fast corner in its window (median -8.0 mV), and the
+   CI run showed the whole-circuit benches at 94 core-minutes, so both are back at 0.8 and 0.45 us.
 
 2.4 Pre-calibration trip point outside the shortened ramp
    In the first CI run after that cut, one fast sample found no pre-calibration trip point of the
