@@ -104,7 +104,13 @@ The IP is specified over the conditions below, and signed off at the three corne
 4. Performance
 --------------
 
-PERFORMANCE
+The measured performance over the three corners, with the run that made each figure, is the
+results table of the README (section 2). Every figure there comes from the schematic with
+junction areas and estimated wire loads, and none yet from an extracted layout. The figures of
+the regulate bench are plotted below.
+
+.. image:: regulate.png
+   :alt: VOUT and load current of the regulate bench at slow, tt and fast
 
 5. Blocks
 ---------
@@ -126,16 +132,16 @@ below.
      - 4
    * - dcm_comparator
      - PMOS-input pair on a static tail, dynamic latch, SR latch, 5-bit trim, 20 pF reference cap
-     - 67
+     - 69
    * - dcm_bias
      - constant-gm beta multiplier on res_high_po with start-up, four 10 uA sinks
      - 11
    * - dcm_clamp
      - 8 mA source and sink mirrored from the bias, gated by EN, READY and blanking
-     - 27
+     - 31
    * - dcm_clock_buffer
      - CLK buffer, comparator clock (inverted) and controller clock
      - 8
 
-The whole circuit holds 943 MOSFETs. The controller is SystemVerilog under ``rtl/`` (see
+The whole circuit holds 953 MOSFETs. The controller is SystemVerilog under ``rtl/`` (see
 ``rtl/README.md``) and runs in ngspice through d_cosim.

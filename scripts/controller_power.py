@@ -21,6 +21,7 @@ NETLIST     = ROOT / "build" / "rtl" / "dcm_controller.synth.v"
 PDK_ROOT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY     = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 PERIOD_NS   = 5.0
+MASTER_FS   = 5e6       # one master cycle, fs
 LOAD_PF     = 0.02      # every output, wire to the phases and bridges
 UNIT_DELAY  = "#0.1"    # ns, clock to output of the kit's flop models
 
@@ -41,8 +42,6 @@ class PowerError(Exception):
 # ------------------------------------------------------------------------------
 # VCD reading
 # ------------------------------------------------------------------------------
-MASTER_FS = 5e6
-
 
 def read_vcd(path, wanted):
     """Return (signals, end_fs): {dotted name: [(time_fs, value)]} for every
