@@ -84,8 +84,9 @@ marked as the project's own.
      - minor
      - Calibration ends one cycle before READY, and the clamp and the override act only on
        decisions sampled after the inputs reconnect.
-     - Controller calibration test. The clamp charge after READY in the startup bench is not built
-       yet and is listed in ``signoff/pending``.
+     - Controller override test, which fails if a clamp enable or a word acts on a decision taken
+       with shorted inputs. The clamp charge after READY in the startup bench is not built yet and
+       is listed in ``signoff/pending``.
    * - R9
      - An asynchronous clear at EN falling bypasses the dead time, so switch pairs overlap for 0.15
        to 0.3 ns (5 to 10 pC of shoot-through).
