@@ -17,13 +17,13 @@ XMND   nref  nref  vss  vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  nf=1   ad=0.73
 * ------------------------------------------------------------------------------
 * Source branch
 * ------------------------------------------------------------------------------
-XMPO   psrc  ibias vin  vin sky130_fd_pr__pfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=200 $ 700x, 7 mA in 10 um fingers
+XMPO   psrc  ibias vin  vin sky130_fd_pr__pfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=200 $ 7.2 to 8.0 mA over corners (clamp bench)
 XMPS   vout  fireb psrc vin sky130_fd_pr__pfet_01v8 w=240  l=0.18 nf=20  ad=34.8 as=38.4 pd=7.0 ps=31.2  $ 0.1 V at 8 mA, slow; l=0.18 cuts the off leakage at fast from 1.5 uA to 10 nA
 
 * ------------------------------------------------------------------------------
 * Sink branch
 * ------------------------------------------------------------------------------
-XMNO   nsnk  nref  vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=180 $ 700x, 7 mA in 10 um fingers
+XMNO   nsnk  nref  vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=180 $ 9.4 to 9.6 mA over corners (clamp bench)
 XMNS   vout  fire  nsnk vss sky130_fd_pr__nfet_01v8 w=100  l=0.15 nf=10  ad=14.5 as=16 pd=2.9  ps=13    $ 0.1 V at 8 mA, slow
 
 * ------------------------------------------------------------------------------
