@@ -35,10 +35,11 @@ rclk       clk_src   clk_pin 50
 vmeas_clk  clk_pin   clk     0
 
 * ------------------------------------------------------------------------------
-* Enable at 20 ns, 200 ps edge
+* Enable at 45 ns, 200 ps edge
 * ------------------------------------------------------------------------------
+* EN stays low for eight clock cycles first, which the controller's reset needs.
 
-ven_src    en_src    0       pwl(0 0 20n 0 20.2n {vdd})
+ven_src    en_src    0       pwl(0 0 45n 0 45.2n {vdd})
 ren        en_src    en_pin  50
 vmeas_en   en_pin    en      0
 

@@ -21,14 +21,18 @@ rload      vout 0 70
 
 .tran 100p 800n
 .save v(vout) v(vin) v(en) v(ready)
++     @m.xdut.xcore.xclamp.xmps.msky130_fd_pr__pfet_01v8[id]
++     @m.xdut.xcore.xclamp.xmns.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
 run
 rusage all
+let clamp_source = @m.xdut.xcore.xclamp.xmps.msky130_fd_pr__pfet_01v8[id]
+let clamp_sink = @m.xdut.xcore.xclamp.xmns.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vout) v(vin) v(en) v(ready)
+wrdata startup.dat v(vout) v(vin) v(en) v(ready) clamp_source clamp_sink
 .endc
 
 .end

@@ -7,6 +7,7 @@
 .include dcm_bias.spice
 .include dcm_clamp.spice
 .include dcm_clock_buffer.spice
+.include dcm_clock_delay.spice
 
 .subckt dcm_core vin vss vout clk en vref vrefl vrefh ready
 + phase_clk3 phase_clk2 phase_clk1 phase_clk0
@@ -50,10 +51,17 @@ xclamp    vin vout vss ibias_clamp en clamp_source_en clamp_sink_en
 * Phases
 * ------------------------------------------------------------------------------
 
-xphase0   vin vout vss phase_clk0 word3  word2  word1  word0  dcm_phase
-xphase1   vin vout vss phase_clk1 word7  word6  word5  word4  dcm_phase
-xphase2   vin vout vss phase_clk2 word11 word10 word9  word8  dcm_phase
-xphase3   vin vout vss phase_clk3 word15 word14 word13 word12 dcm_phase
+* Each phase clock is held back, so that the phase latches its word after the
+* controller's decision-to-word path has settled.
+xdelay0   vin vss phase_clk0 phase_late0                    dcm_clock_delay
+xdelay1   vin vss phase_clk1 phase_late1                    dcm_clock_delay
+xdelay2   vin vss phase_clk2 phase_late2                    dcm_clock_delay
+xdelay3   vin vss phase_clk3 phase_late3                    dcm_clock_delay
+
+xphase0   vin vout vss phase_late0 word3  word2  word1  word0  dcm_phase
+xphase1   vin vout vss phase_late1 word7  word6  word5  word4  dcm_phase
+xphase2   vin vout vss phase_late2 word11 word10 word9  word8  dcm_phase
+xphase3   vin vout vss phase_late3 word15 word14 word13 word12 dcm_phase
 
 * ------------------------------------------------------------------------------
 * READY output buffer

@@ -3,6 +3,19 @@
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
+# Measured figures
+# ------------------------------------------------------------------------------
+# Comparator decision after the falling edge, 2 mV overdrive, loaded as in the
+# core: latest at slow, earliest at fast (benches/blocks/comparator_delay.sp).
+# Phase clock pin to the closing of the word latch through dcm_clock_delay:
+# earliest at fast, latest at slow (benches/clock_delay.sp).
+set decision_latest      1.68
+set decision_earliest    0.50
+set decision_slew        0.20
+set latch_close_earliest 1.30
+set latch_close_latest   1.90
+
+# ------------------------------------------------------------------------------
 # Clock
 # ------------------------------------------------------------------------------
 create_clock -name clk -period 5.0 [get_ports clk]
@@ -11,22 +24,41 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-# The comparators' SR latches change 1.5 ns after the falling edge, which
-# leaves 1 ns to the rising edge for the trims, target_sample and every word.
-set_input_delay 1.5 -clock clk -clock_fall [get_ports {above_target above_lower above_upper}]
+# The measured delays include the comparator driving this block's pins, so
+# the ports take the measured slew and no driving cell.
+set decisions [get_ports {above_target above_lower above_upper}]
+set_input_delay -max $decision_latest   -clock clk -clock_fall $decisions
+set_input_delay -min $decision_earliest -clock clk -clock_fall $decisions
+set_input_transition $decision_slew $decisions
 
 # EN is asynchronous and synchronised inside, and it gates the clamps directly.
 set_input_delay 0.0 -clock clk [get_ports en]
 set_false_path -from [get_ports en]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports en]
 
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-# Each phase latches its word at its own rising edge, so a word must settle
-# by the master rising edge. The trims and cal switch analog nodes and only
-# need to settle within the cycle.
-set_output_delay 0.0 -clock clk [get_ports {word[*]}]
+# Each phase latches its word when the latch closes, which dcm_clock_delay
+# holds back from the phase clock's edge. The earliest close bounds setup and
+# the latest hold, and both count from this block's clock pin, so the phase
+# clock flop's own delay is left out of the setup credit.
+set_output_delay -max [expr {-$latch_close_earliest}] -clock clk [get_ports {word[*]}]
+set_output_delay -min [expr {-$latch_close_latest}]   -clock clk [get_ports {word[*]}]
+
+# A phase's code is written at the falling edge after that phase rises and is
+# read only when it rises again, three and a half cycles later.
+set codes [get_cells {*code*sky130_fd_sc_hd__df*}]
+set_multicycle_path -setup 4 -from $codes -to [get_ports {word[*]}]
+set_multicycle_path -hold  3 -from $codes -to [get_ports {word[*]}]
+
+# The reset holds for at least four cycles each way, and what it clears on a
+# falling edge holds its value until cal rises after the release.
+set history [get_cells {*disable_history*sky130_fd_sc_hd__df*}]
+set_multicycle_path -setup 2 -from $history
+set_multicycle_path -hold  1 -from $history
+
+# The trims and cal switch analog nodes and only need to settle within the cycle.
 set_output_delay 0.0 -clock clk [get_ports {trim_target[*] trim_lower[*] trim_upper[*] cal ready}]
 
 set_load 0.02 [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {above_target above_lower above_upper en}]

@@ -26,7 +26,7 @@ module dcm_controller (
     localparam int          PARK_CYCLES  = 4;
     localparam int          BLANK_CYCLES = 4;
     localparam logic [4:0]  TRIM_MIDDLE  = 5'd16;
-    localparam logic [3:0]  CAL_STEPS    = 4'd10;
+    localparam logic [3:0]  CAL_STEPS    = 4'd11;
     localparam logic [3:0]  CODE_FULL    = 4'd15;
 
     // -------------------------------------------------------------------------
@@ -58,6 +58,24 @@ module dcm_controller (
 
     assign reset = &disable_history;
 
+    // EN low clears ready, cal and so both clamp enables at once, with no
+    // clock, because their power-up state is random. The release comes on a
+    // falling edge, half a cycle clear of the rising edges that it frees.
+    logic run_meta;
+    logic run;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en)
+            run_meta <= 1'b0;
+        else
+            run_meta <= 1'b1;
+
+    always_ff @(negedge clk or negedge en)
+        if (!en)
+            run <= 1'b0;
+        else
+            run <= run_meta;
+
     // -------------------------------------------------------------------------
     // Phase clocks
     // -------------------------------------------------------------------------
@@ -74,19 +92,11 @@ module dcm_controller (
 
     assign phase_rose = phase_clk & ~{phase_clk[0], phase_clk[3:1]};
 
-    // decision used by the phase that rises at this edge
-    logic target_sample;
-
-    always_ff @(posedge clk)
-        if (reset)
-            target_sample <= 1'b0;
-        else
-            target_sample <= above_target;
-
     // -------------------------------------------------------------------------
     // Trim search
     // -------------------------------------------------------------------------
     logic       cal_clock;
+    logic       search_clock;
     logic [3:0] cal_step;
     logic [4:0] trial_mask;
     logic [4:0] next_mask;
@@ -97,32 +107,50 @@ module dcm_controller (
         .gated_clock (cal_clock)
     );
 
-    assign trial_mask = 5'b10000 >> cal_step[3:1];
+    dcm_clock_gate search_gate (
+        .clock       (~clk),
+        .enable      (reset | cal),
+        .gated_clock (search_clock)
+    );
+
+    assign trial_mask = 5'b10000 >> (cal_step[3:1] - 3'd1);
     assign next_mask  = trial_mask >> 1;
 
-    // Each trial bit is read on the second falling-edge decision after it is
-    // set, so the trim current has a whole cycle to settle.
-    always_ff @(posedge cal_clock)
+    // The search runs on falling edges and reads a decision one cycle after
+    // it was taken, a whole cycle after the trims last moved. Each trial bit
+    // is read at an even step from 2 to 10, so the first read comes 7.5 ns
+    // after the inputs were shorted. A decision taken as the trims move is
+    // never read.
+    always_ff @(posedge search_clock)
         if (reset) begin
-            cal         <= 1'b0;
-            ready       <= 1'b0;
             cal_step    <= '0;
             trim_target <= TRIM_MIDDLE;
             trim_lower  <= TRIM_MIDDLE;
             trim_upper  <= TRIM_MIDDLE;
-        end else if (cal) begin
+        end else if (cal_step != CAL_STEPS) begin
             cal_step <= cal_step + 4'd1;
-            if (cal_step[0]) begin
+            if (cal_step != '0 && !cal_step[0]) begin
                 trim_target <= (trim_target & ~trial_mask) | (above_target ? 5'd0 : trial_mask) | next_mask;
                 trim_lower  <= (trim_lower  & ~trial_mask) | (above_lower  ? 5'd0 : trial_mask) | next_mask;
                 trim_upper  <= (trim_upper  & ~trial_mask) | (above_upper  ? 5'd0 : trial_mask) | next_mask;
-                if (cal_step == CAL_STEPS - 4'd1)
-                    cal <= 1'b0;
             end
-        end else if (cal_step == '0) begin
-            cal <= 1'b1;
-        end else begin
+        end
+
+    // An EN dip that clears cal mid-search resumes the search where it stood.
+    always_ff @(posedge cal_clock or negedge run)
+        if (!run) begin
+            cal   <= 1'b0;
+            ready <= 1'b0;
+        end else if (reset) begin
+            cal   <= 1'b0;
+            ready <= 1'b0;
+        end else if (cal) begin
+            if (cal_step == CAL_STEPS)
+                cal <= 1'b0;
+        end else if (cal_step == CAL_STEPS) begin
             ready <= 1'b1;
+        end else begin
+            cal <= 1'b1;
         end
 
     // -------------------------------------------------------------------------
@@ -164,74 +192,125 @@ module dcm_controller (
         else
             modulating <= ready & en_sync;
 
-    // blanking of the opposite override and clamp
+    // Blanking of the opposite override and clamp. Both blank flags are
+    // flops of their own, because they select the word half a cycle later.
+    logic [1:0] blank_low_count_next;
+    logic [1:0] blank_high_count_next;
+
+    always_comb begin
+        blank_high_count_next = blank_high_count;
+        blank_low_count_next  = blank_low_count;
+
+        if (last_below && above_lower)
+            blank_high_count_next = 2'(BLANK_CYCLES - 1);
+        else if (blank_high_count != '0)
+            blank_high_count_next = blank_high_count - 2'd1;
+
+        if (last_above && !above_upper)
+            blank_low_count_next = 2'(BLANK_CYCLES - 1);
+        else if (blank_low_count != '0)
+            blank_low_count_next = blank_low_count - 2'd1;
+    end
+
+    // Reset comes only while EN is low, which has cleared ready already, so
+    // ready alone clears the blanking and the path stays short.
     always_ff @(posedge modulation_clock)
-        if (reset || !ready) begin
+        if (!ready) begin
             last_below       <= 1'b0;
             last_above       <= 1'b0;
             blank_low_count  <= '0;
             blank_high_count <= '0;
+            blank_low        <= 1'b0;
+            blank_high       <= 1'b0;
         end else begin
-            last_below <= ~above_lower;
-            last_above <= above_upper;
-
-            if (last_below && above_lower)
-                blank_high_count <= 2'(BLANK_CYCLES - 1);
-            else if (blank_high_count != '0)
-                blank_high_count <= blank_high_count - 2'd1;
-
-            if (last_above && !above_upper)
-                blank_low_count <= 2'(BLANK_CYCLES - 1);
-            else if (blank_low_count != '0)
-                blank_low_count <= blank_low_count - 2'd1;
+            last_below       <= ~above_lower;
+            last_above       <= above_upper;
+            blank_low_count  <= blank_low_count_next;
+            blank_high_count <= blank_high_count_next;
+            blank_high       <= ~above_lower | (blank_high_count_next != '0);
+            blank_low        <= above_upper  | (blank_low_count_next  != '0);
         end
-
-    assign blank_high = last_below | (blank_high_count != '0);
-    assign blank_low  = last_above | (blank_low_count != '0);
 
     // -------------------------------------------------------------------------
     // Per-phase codes and words
     // -------------------------------------------------------------------------
-    logic full_allowed;
-    logic zero_allowed;
+    logic        full_allowed;
+    logic        zero_allowed;
+    logic [15:0] codes;
 
     assign full_allowed = modulating & ~blank_low;
     assign zero_allowed = ~blank_high;
 
     for (genvar p = 0; p < 4; p++) begin : phase
+        localparam int NEXT   = 4 * ((p + 1) % 4);
+        localparam int SECOND = 4 * ((p + 2) % 4);
+        localparam int THIRD  = 4 * ((p + 3) % 4);
+
         logic       code_clock;
         logic [3:0] code;
-        logic [3:0] code_up;
-        logic [3:0] code_down;
+        logic [3:0] code_below;
+        logic [3:0] code_above;
+        logic       lowest;
+        logic       highest;
+        logic       step_up;
+        logic       step_down;
+        logic [3:0] word_up;
+        logic [3:0] word_down;
 
-        // closes at the falling edge after this phase rises
+        // Closes at the falling edge after this phase rises. The decision
+        // there is still the one that the phase latched, because the
+        // comparators change it only after that edge.
         dcm_clock_gate code_gate (
             .clock       (clk_inverted),
             .enable      (reset | (modulating & phase_rose[p])),
             .gated_clock (code_clock)
         );
 
-        // While an override's charge is still landing, the code must not
-        // unlearn it: after full scale it may not step down, after zero it may
-        // not step up, for as long as the opposite side is blanked.
-        assign code_up   = (code == CODE_FULL || blank_low)  ? code : code + 4'd1;
-        assign code_down = (code == '0        || blank_high) ? code : code - 4'd1;
+        // A code steps only while it stays within one step of the other
+        // three, so the phases never drift apart. While an override's charge
+        // is still landing, it must not unlearn it either: after full scale
+        // it may not step down, after zero it may not step up, for as long as
+        // the opposite side is blanked.
+        // The codes always lie within one step, so a code is the lowest
+        // unless another is one below it, and the highest unless another is
+        // one above it.
+        assign code_below  = code - 4'd1;
+        assign code_above  = code + 4'd1;
+        assign lowest      = codes[NEXT +: 4] != code_below && codes[SECOND +: 4] != code_below
+                          && codes[THIRD +: 4] != code_below;
+        assign highest     = codes[NEXT +: 4] != code_above && codes[SECOND +: 4] != code_above
+                          && codes[THIRD +: 4] != code_above;
+        assign step_up     = !blank_low  && code != CODE_FULL && lowest;
+        assign step_down   = !blank_high && code != '0        && highest;
 
         always_ff @(posedge code_clock)
             if (reset)
                 code <= '0;
-            else
-                code <= target_sample ? code_down : code_up;
+            else if (above_target ? step_down : step_up)
+                code <= above_target ? code - 4'd1 : code + 4'd1;
 
-        // Codes read as 0 while not modulating, so the word is 0 then.
+        assign codes[4*p +: 4] = code;
+
+        // The word takes two steps on the live decision, one that the code
+        // keeps and one more for this transfer only. The second step damps
+        // the loop, which with balanced codes rings from code 6 to 21 at 5 mA
+        // without it (32 mV in the plant test).
+        assign word_up   = (code >= CODE_FULL - 4'd1) ? CODE_FULL : code + 4'd2;
+        assign word_down = (code <= 4'd1)             ? 4'd0      : code - 4'd2;
+
+        // The word is 0 while not modulating.
         dcm_word_select word_select (
             .above_target,
             .above_lower,
             .above_upper,
+            .enable       (modulating),
             .full_allowed,
             .zero_allowed,
-            .code_up      (modulating ? code_up   : 4'd0),
-            .code_down    (modulating ? code_down : 4'd0),
+            .hold_up      (blank_low),
+            .hold_down    (blank_high),
+            .code,
+            .code_up      (word_up),
+            .code_down    (word_down),
             .word         (word[4*p +: 4])
         );
     end

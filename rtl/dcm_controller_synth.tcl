@@ -29,6 +29,9 @@ setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
+# flops named after their outputs, so the SDC can reach the code registers
+autoname
+
 # ------------------------------------------------------------------------------
 # Report and write
 # ------------------------------------------------------------------------------

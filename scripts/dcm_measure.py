@@ -25,6 +25,8 @@ MASTER = 5e-9           # master clock period, s
 STEP = 10e-12           # resampling grid, s
 SETTLE_WINDOW = 100e-9  # median window of the start-up figure, s
 SETTLE_BAND = 10e-3     # V
+RECOVERY_WINDOW = 20e-9 # median window of the recovery figures, s
+CLAMP_AFTER_READY = 20e-9  # s
 
 
 class MeasureError(Exception):
@@ -198,6 +200,116 @@ def settle_time(time, value, enable, ready_time, stop):
     return settled - enable
 
 
+def recovery_time(time, value, step, stop):
+    """Time from a load step after which every 20 ns median up to stop is within the band.
+
+    The median at time t is that of the phase period ending at t.
+    """
+    grid, samples = resample(time, value, step, stop)
+    width = int(round(RECOVERY_WINDOW / STEP))
+    hop = int(round(MASTER / STEP))
+    ends = np.arange(width, len(samples) + 1, hop)
+    if len(ends) == 0:
+        raise MeasureError("the window after the step is shorter than one median window")
+    medians = np.array([np.median(samples[end - width:end]) for end in ends])
+    bad = np.nonzero(np.abs(medians - TARGET) > SETTLE_BAND)[0]
+    if len(bad) and bad[-1] == len(ends) - 1:
+        raise NotShown(f"the output is not back within {SETTLE_BAND * 1e3:g} mV before "
+                       f"{stop * 1e9:.1f} ns")
+    if len(bad) == 0:
+        return (ends[0] * STEP) - RECOVERY_WINDOW
+    return ends[bad[-1] + 1] * STEP - RECOVERY_WINDOW
+
+
+def charge(time, current, start, stop):
+    """Charge carried by the magnitude of a current over a window, in C."""
+    grid, magnitude = resample(time, np.abs(current), start, stop)
+    return float(np.sum(magnitude) * STEP)
+
+
+# ------------------------------------------------------------------------------
+# Phase codes from the controller's dump
+# ------------------------------------------------------------------------------
+
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_phase_codes(path):
+    """{phase: (times, codes)} of the registers phase[p].code in a VCD of the controller."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no controller activity dump")
+    text = path.read_text()
+    if "$enddefinitions" not in text:
+        raise MeasureError(f"{path}: garbled VCD, no $enddefinitions")
+    header, body = text.split("$enddefinitions", 1)
+    match = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", header)
+    if not match:
+        raise MeasureError(f"{path}: garbled VCD, no readable $timescale")
+    unit = int(match[1]) * VCD_UNITS[match[2]]
+
+    scope, identifiers = [], {}
+    for keyword, words in re.findall(r"\$(\w+)(.*?)\$end", header, re.S):
+        words = words.split()
+        if keyword == "scope":
+            scope.append(words[-1] if words else "")
+        elif keyword == "upscope":
+            if not scope:
+                raise MeasureError(f"{path}: garbled VCD, unbalanced $upscope")
+            scope.pop()
+        elif keyword == "var" and len(words) >= 4 and words[3] == "code" and scope:
+            found = re.fullmatch(r"phase\[(\d)\]", scope[-1])
+            if found and words[1] == "4":
+                identifiers[words[2]] = int(found[1])
+    if sorted(identifiers.values()) != [0, 1, 2, 3]:
+        raise MeasureError(f"{path}: the dump does not hold the four registers phase[0..3].code")
+
+    changes = {phase: ([], []) for phase in range(4)}
+    time = 0.0
+    tokens = body.split("$end", 1)[-1].split()
+    index = 0
+    while index < len(tokens):
+        token = tokens[index]
+        if token.startswith("#"):
+            try:
+                time = int(token[1:]) * unit
+            except ValueError:
+                raise MeasureError(f"{path}: garbled VCD, bad time stamp {token[:20]}") from None
+        elif token[0] in "bB":
+            if index + 1 >= len(tokens):
+                raise MeasureError(f"{path}: garbled VCD, vector value without an identifier")
+            identifier = tokens[index + 1]
+            if identifier in identifiers:
+                bits = token[1:].lower()
+                code = int(bits, 2) if re.fullmatch(r"[01]+", bits) else None
+                times, codes = changes[identifiers[identifier]]
+                times.append(time)
+                codes.append(code)
+            index += 1
+        elif token[0] in "rR":
+            index += 1
+        index += 1
+    return {phase: (np.array(times), codes) for phase, (times, codes) in changes.items()}
+
+
+def code_spread(changes, start, stop):
+    """Largest difference between the four phase codes at any moment of the window."""
+    def value_at(phase, moment):
+        times, codes = changes[phase]
+        before = np.nonzero(times <= moment)[0]
+        if len(before) == 0 or codes[before[-1]] is None:
+            raise MeasureError(f"phase {phase} has no known code at {moment * 1e9:.3f} ns")
+        return codes[before[-1]]
+
+    moments = [start] + sorted({float(t) for phase in changes for t in changes[phase][0]
+                                if start < t < stop - 1e-15})
+    spread = 0
+    for moment in moments:
+        values = [value_at(phase, moment) for phase in range(4)]
+        spread = max(spread, max(values) - min(values))
+    return spread
+
+
 # ------------------------------------------------------------------------------
 # Controller estimate
 # ------------------------------------------------------------------------------
@@ -242,7 +354,9 @@ def bench_steady(data, corner, folder):
     ripple, median = ripple_and_median(time, vout, start, stop)
     pins = input_power(data, start, stop, PINS)
     logic = controller_power(folder, corner, start, stop)
+    spread = code_spread(read_phase_codes(Path(folder) / "controller.vcd"), start, stop)
     return {"median_error_mv": (median - TARGET) * 1e3, "ripple_mv": ripple * 1e3,
+            "code_spread": spread,
             "pin_mw": (sum(pins.values()) + logic) * 1e3, "controller_mw": logic * 1e3,
             "vin_mw": pins["vin"] * 1e3}
 
@@ -270,6 +384,14 @@ def bench_regulate(data, corner, folder):
     figures["overshoot_mv"] = (float(np.max(vout[after_down])) - TARGET) * 1e3
     figures["overrides"] = sum(overrides(time, clock, lower, upper, start, stop, threshold)
                                for start, stop in (light, heavy))
+    codes = read_phase_codes(Path(folder) / "controller.vcd")
+    figures["code_spread"] = max(code_spread(codes, start, stop) for start, stop in (light, heavy))
+    for name, (step, stop) in (("up", (up, down)), ("down", (down, float(time[-1])))):
+        try:
+            figures[f"recovery_{name}_ns"] = recovery_time(time, vout, step, stop) * 1e9
+        except NotShown as reason:
+            figures[f"recovery_{name}_ns"] = None
+            print(f"note: recovery_{name}_ns not shown: {reason}")
     return figures
 
 
@@ -283,6 +405,13 @@ def bench_startup(data, corner, folder):
     if len(ready) == 0:
         raise NotShown("READY never rose")
     figures = {"ready_ns": (float(ready[-1]) - float(enable[0])) * 1e9}
+    source, sink = vector(data, "clamp_source"), vector(data, "clamp_sink")
+    start, ready_at = float(enable[0]), float(ready[-1])
+    after = ready_at + CLAMP_AFTER_READY
+    figures["clamp_before_ready_pc"] = (charge(time, source, start, ready_at)
+                                        + charge(time, sink, start, ready_at)) * 1e12
+    figures["clamp_sink_after_ready_pc"] = charge(time, sink, ready_at, after) * 1e12
+    figures["clamp_source_after_ready_pc"] = charge(time, source, ready_at, after) * 1e12
     try:
         figures["settle_ns"] = settle_time(time, vout, float(enable[0]), float(ready[-1]), float(time[-1])) * 1e9
     except NotShown as reason:
@@ -291,10 +420,11 @@ def bench_startup(data, corner, folder):
     return figures
 
 
-BENCHES = {"steady": (bench_steady, ("median_error_mv", "pin_mw")),
-           "regulate": (bench_regulate, ("median_1ma_error_mv", "median_10ma_error_mv", "ripple_10ma_mv",
-                                         "efficiency_10ma_pct", "undershoot_mv", "overshoot_mv", "overrides")),
-           "startup": (bench_startup, ("settle_ns",))}
+BENCHES = {"steady": (bench_steady, ("median_error_mv", "ripple_mv", "pin_mw", "code_spread")),
+           "regulate": (bench_regulate, ("median_1ma_error_mv", "median_10ma_error_mv", "ripple_1ma_mv",
+                                         "ripple_10ma_mv", "efficiency_10ma_pct", "undershoot_mv",
+                                         "overshoot_mv", "overrides", "code_spread")),
+           "startup": (bench_startup, ("settle_ns", "clamp_before_ready_pc", "clamp_sink_after_ready_pc"))}
 
 
 def main(argv=None):

@@ -169,6 +169,8 @@ def regulate_data(first_dip, second_dip):
 @pytest.mark.parametrize("first, second", [(0.030, 0.060), (0.060, 0.030)])
 def test_regulate_figures(monkeypatch, first, second):
     monkeypatch.setattr(measure, "controller_power", lambda folder, corner, start, stop: 0.2e-3)
+    monkeypatch.setattr(measure, "read_phase_codes", lambda path: None)
+    monkeypatch.setattr(measure, "code_spread", lambda codes, start, stop: 1 if start < 400 * NS else 0)
     figures = measure.bench_regulate(regulate_data(first, second), "tt", Path("."))
     assert figures["undershoot_mv"] == pytest.approx(64, abs=0.5)
     assert figures["overshoot_mv"] == pytest.approx(54, abs=0.5)
@@ -177,6 +179,11 @@ def test_regulate_figures(monkeypatch, first, second):
     # 7 mW out against 1.8 V * 8 mA + 0.09 mW of clock + 0.2 mW of controller
     assert figures["efficiency_10ma_pct"] == pytest.approx(100 * 7e-3 / (14.4e-3 + 0.09e-3 + 0.2e-3), rel=2e-3)
     assert figures["overrides"] == 0
+    assert figures["code_spread"] == 1
+    # back after the dip at 420 ns (70 ns after the step) and the bump at
+    # 790 ns (40 ns after its step)
+    assert 60 <= figures["recovery_up_ns"] <= 80
+    assert 30 <= figures["recovery_down_ns"] <= 50
 
 
 # ------------------------------------------------------------------------------
@@ -227,3 +234,99 @@ def test_command_line_fails_on_missing_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["steady"]) == 1
     assert "median_error_mv = failed" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Recovery after a step
+# ------------------------------------------------------------------------------
+# A 50 mV excursion that decays with 51.26 ns is 10 mV off at 82.5 ns. The
+# 20 ns median sits at the middle of its window, so on the 5 ns grid the
+# window from 70 ns is still 5% out and the one from 75 ns 5% in.
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_recovery_of_a_decaying_excursion(sign):
+    time = np.linspace(0, 600 * NS, 60001)
+    step = 200 * NS
+    vout = 0.700 + sign * 0.050 * np.exp(-(time - step) / (51.26 * NS)) * (time >= step)
+    assert measure.recovery_time(time, vout, step, 600 * NS) * 1e9 == pytest.approx(75, abs=0.1)
+
+
+def test_recovery_of_an_undisturbed_output_is_zero():
+    time = np.linspace(0, 400 * NS, 40001)
+    vout = triangle(time, 0.697, 0.703, 20 * NS)
+    assert measure.recovery_time(time, vout, 100 * NS, 400 * NS) == pytest.approx(0, abs=1e-12)
+
+
+def test_no_recovery_is_not_shown():
+    time = np.linspace(0, 400 * NS, 40001)
+    vout = np.where(time < 100 * NS, 0.700, 0.680)
+    with pytest.raises(measure.NotShown):
+        measure.recovery_time(time, vout, 100 * NS, 400 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Clamp charge
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_charge_of_a_pulse_either_sign(sign):
+    time = np.linspace(0, 100 * NS, 10001)
+    current = sign * 8e-3 * ((time >= 40 * NS) & (time < 50 * NS))
+    assert measure.charge(time, current, 0, 100 * NS) == pytest.approx(80e-12, rel=2e-3)
+    assert measure.charge(time, current, 0, 40 * NS) == pytest.approx(0, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Phase codes from the controller's dump
+# ------------------------------------------------------------------------------
+# tests/cases/phase_codes.vcd: codes 5 5 6 5 from 100 ns, phase 0 to 6 at
+# 150 ns, phase 1 to 7 at 200 ns (spread 2), phase 2 to 4 at 300 ns (spread 3,
+# against 7), phase 2 to 5 at 350 ns, phase 1 to 6 at 400 ns.
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_phase_codes_read_from_their_own_scopes():
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    assert list(codes[0][0] * 1e9) == pytest.approx([0, 10, 100, 150])
+    assert codes[0][1] == [None, 0, 5, 6]
+    assert codes[2][1][-2:] == [4, 5]
+
+
+@pytest.mark.parametrize("start, stop, spread", [
+    (100 * NS, 150 * NS, 1),
+    (100 * NS, 200 * NS, 1),
+    (100 * NS, 250 * NS, 2),
+    (250 * NS, 320 * NS, 3),
+    (360 * NS, 390 * NS, 2),
+    (410 * NS, 500 * NS, 1),
+])
+def test_code_spread_over_windows(start, stop, spread):
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    assert measure.code_spread(codes, start, stop) == spread
+
+
+def test_code_spread_with_unknown_code_fails():
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    with pytest.raises(measure.MeasureError, match="no known code"):
+        measure.code_spread(codes, 5 * NS, 50 * NS)
+
+
+def test_missing_phase_in_dump_fails(tmp_path):
+    text = (CASES / "phase_codes.vcd").read_text().replace("$scope begin phase[3] $end", "$scope begin other $end")
+    path = tmp_path / "three.vcd"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match="four registers"):
+        measure.read_phase_codes(path)
+
+
+def test_garbled_dump_fails(tmp_path):
+    path = tmp_path / "garbled.vcd"
+    path.write_text((CASES / "phase_codes.vcd").read_text().replace("$enddefinitions $end", ""))
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.read_phase_codes(path)
+
+
+def test_missing_dump_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no controller activity dump"):
+        measure.read_phase_codes(tmp_path / "controller.vcd")

@@ -84,10 +84,11 @@ module calibration_test;
         end
     endtask
 
-    // trims move only on rising edges
+    // Trims move only on falling edges, and the decision taken at that edge
+    // is never read.
     always @(trim_target or trim_lower or trim_upper)
         if ($time > 0 && en)
-            check("trim change away from a rising edge", clk === 1'b1);
+            check("trim change away from a falling edge", clk === 1'b0);
 
     // nothing drives the power stage while the inputs are shorted
     always @(posedge clk)
@@ -124,7 +125,7 @@ module calibration_test;
                 @(posedge clk);
                 #1.0 gap_cycles++;
             end
-            check("calibration lasts 10 cycles", cal_cycles == 10);
+            check("calibration lasts 11 cycles", cal_cycles == 11);
             check("ready one cycle after calibration", gap_cycles == 1);
 
             check("target trim", trim_target == expected_trim(offsets[n][0]));

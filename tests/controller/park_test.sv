@@ -131,12 +131,14 @@ module park_test;
             en   = 1'b0;
             #0.01;
             check("clamps off as EN falls", !clamp_source_en && !clamp_sink_en);
+            #0.5;
+            check("ready and cal cleared within 0.5 ns of EN falling", !ready && !cal);
 
             for (int p = 0; p < 4; p++)
                 parked[p] = 1'b0;
             forced = 1'b0;
             cycles = 0;
-            while (ready && cycles < RESET_CYCLES) begin
+            while (cycles < RESET_CYCLES) begin
                 @(posedge clk);
                 #0.5;
                 cycles++;
@@ -151,7 +153,7 @@ module park_test;
             running = 1'b0;
 
             check("word forced to 0", forced);
-            check("reset after parking", !ready);
+            check("reset after parking", phase_clk == '0);
             for (int p = 0; p < 4; p++)
                 check($sformatf("phase %0d parked at its turn", p), parked[p]);
 
@@ -167,14 +169,24 @@ module park_test;
             $display("park drop %0d at %0.2f ns: reset after %0d cycles", n, drop, cycles);
         end
 
-        // an EN dip shorter than the reset history parks without a reset
+        // An EN dip shorter than the reset history parks without a reset, and
+        // ready returns without a new calibration.
         #1.2 en = 1'b1;
         wait (ready);
         repeat (60) @(posedge clk);
         #0.7 en = 1'b0;
         #7.0 en = 1'b1;
-        repeat (8) @(posedge clk);
-        check("short EN dip keeps ready", ready);
+        fork
+            begin
+                repeat (8) @(posedge clk);
+                check("ready returns after a short EN dip", ready);
+            end
+            begin
+                @(posedge cal);
+                check("no new calibration after a short EN dip", 1'b0);
+            end
+        join_any
+        disable fork;
         repeat (20) @(posedge clk);
         check("modulation resumes after a short EN dip", ready && word != '0);
 

@@ -96,6 +96,43 @@ module plant_test #(
             if (ready && (!above_lower || above_upper))
                 overrides++;
 
+    // Spread of the four latched words at every phase edge in the window. A
+    // word is its phase's code two steps up or down on the live decision, so
+    // the words of codes within one step lie within five.
+    int word_spread_max = 0;
+
+    function automatic int spread(input logic [15:0] codes);
+        int low  = 15;
+        int high = 0;
+        for (int p = 0; p < 4; p++) begin
+            low  = (codes[4*p +: 4] < low)  ? codes[4*p +: 4] : low;
+            high = (codes[4*p +: 4] > high) ? codes[4*p +: 4] : high;
+        end
+        return high - low;
+    endfunction
+
+    always @(posedge clk)
+        if ($realtime >= WINDOW_START && $realtime < WINDOW_START + WINDOW) begin
+            #0.5;
+            if (spread(applied) > word_spread_max)
+                word_spread_max = spread(applied);
+        end
+
+    // the codes themselves, from the first modulating cycle on
+    int code_spread_max = 0;
+
+`ifndef GATE_LEVEL
+    wire [15:0] codes = {controller.phase[3].code, controller.phase[2].code,
+                         controller.phase[1].code, controller.phase[0].code};
+
+    always @(negedge clk)
+        if (controller.modulating) begin
+            #0.5;
+            if (spread(codes) > code_spread_max)
+                code_spread_max = spread(codes);
+        end
+`endif
+
     function automatic real percentile(input real fraction);
         int cumulative = 0;
         for (int i = 0; i < BINS; i++) begin
@@ -137,9 +174,11 @@ module plant_test #(
             failures++;
         if (overrides != 0)
             failures++;
+        if (word_spread_max > 5 || code_spread_max > 1)
+            failures++;
 
-        $display("plant %-4s %4.1f mA  ripple_mv = %6.2f  median_error_mv = %6.2f  overrides = %0d",
-                 corner, load, (high - low) * 1.0e3, (median - TARGET) * 1.0e3, overrides);
+        $display("plant %-4s %4.1f mA  ripple_mv = %6.2f  median_error_mv = %6.2f  overrides = %0d  code_spread = %0d",
+                 corner, load, (high - low) * 1.0e3, (median - TARGET) * 1.0e3, overrides, code_spread_max);
         $display("plant_failures = %0d", failures);
         $finish;
     end

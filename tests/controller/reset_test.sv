@@ -8,17 +8,20 @@ module reset_test;
     // -------------------------------------------------------------------------
     // Timing
     // -------------------------------------------------------------------------
-    localparam int RESET_CYCLES = 10;       // EN low, clock running
+    localparam int RESET_CYCLES = 8;        // EN low, clock running
+    localparam real POWER_UP    = 3.0;      // ns, EN high and clock stopped
     localparam int READY_CYCLES = 20;       // from EN to ready, at most
     localparam int RUN_CYCLES   = 60;
 
     // -------------------------------------------------------------------------
     // Controller
     // -------------------------------------------------------------------------
-    // Every flop and latch starts at X. The decisions stay X through reset
-    // as well, because the outputs must not depend on them there.
+    // Every flop and latch starts at X, with EN high and the clock stopped,
+    // as a part may power up. The decisions stay X through reset as well,
+    // because the outputs must not depend on them there.
     logic        clk = 1'b0;
-    logic        en  = 1'b0;
+    logic        en  = 1'b1;
+    bit          clock_running = 1'b0;
     logic        above_target = 1'bx;
     logic        above_lower  = 1'bx;
     logic        above_upper  = 1'bx;
@@ -27,7 +30,7 @@ module reset_test;
     logic [4:0]  trim_target, trim_lower, trim_upper;
     logic        cal, ready, clamp_source_en, clamp_sink_en;
 
-    always #2.5 clk = ~clk;
+    always #2.5 if (clock_running) clk = ~clk;
 
     dcm_controller controller (.*);
 
@@ -52,6 +55,17 @@ module reset_test;
         int cycles;
         int unknown_count;
 
+        // EN low clears ready, cal and the clamp enables with no clock
+        #(POWER_UP) en = 1'b0;
+        #0.5;
+        if ({cal, ready, clamp_source_en, clamp_sink_en} !== 4'b0) begin
+            failures++;
+            $display("reset: FAIL cal, ready and clamp enables %b with EN low and no clock",
+                     {cal, ready, clamp_source_en, clamp_sink_en});
+        end
+
+        // the rest within the EN-low time, clock running
+        clock_running = 1'b1;
         repeat (RESET_CYCLES) @(posedge clk);
         #0.1 checking = 1'b1;
         if (outputs !== {4'b0, 16'b0, 5'd16, 5'd16, 5'd16, 4'b0} && !$isunknown(outputs)) begin

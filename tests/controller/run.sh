@@ -91,5 +91,31 @@ simulate "$build/reset_test.log" reset_test.vvp
 failures=$((failures + $(figure reset_failures "$build/reset_test.log")))
 unknown=$(figure unknown_outputs "$build/reset_test.log")
 
+# ------------------------------------------------------------------------------
+# Timing of the synthesised netlist
+# ------------------------------------------------------------------------------
+# Slow Liberty nearest the slow corner's 1.71 V, with the 5% derate in the script.
+if [ -z "${defines[*]}" ]; then
+    command -v sta >/dev/null || fail_to_run "sta is not on PATH"
+    netlist=$root/build/rtl/dcm_controller.synth.v
+    liberty=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v76.lib
+    [ -f "$netlist" ] || fail_to_run "$netlist is missing (make synth)"
+    [ -f "$liberty" ] || fail_to_run "$liberty is missing"
+    LIBERTY=$liberty NETLIST=$netlist SDC=$root/rtl/dcm_controller.sdc \
+        sta -no_init -exit "$root/rtl/dcm_controller_sta.tcl" > "$build/sta_slow.log" 2>&1 \
+        || fail_to_run "OpenSTA failed, see $build/sta_slow.log"
+    if grep -qE '^(Error|Warning)' "$build/sta_slow.log"; then
+        grep -E '^(Error|Warning)' "$build/sta_slow.log" >&2
+        fail_to_run "OpenSTA did not read the design cleanly"
+    fi
+    setup=$(sed -n 's/^setup_slack_ns = \(-\{0,1\}[0-9.]*\)$/\1/p' "$build/sta_slow.log")
+    hold=$(sed -n 's/^hold_slack_ns = \(-\{0,1\}[0-9.]*\)$/\1/p' "$build/sta_slow.log")
+    [ -n "$setup" ] && [ -n "$hold" ] || fail_to_run "OpenSTA printed no slack"
+fi
+
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
+if [ -z "${defines[*]}" ]; then
+    echo "setup_slack_slow_ns = $setup"
+    echo "hold_slack_slow_ns = $hold"
+fi
