@@ -25,7 +25,8 @@ VSENR  r0s r0 0
 XRL0   r0s r0s vin_ramp vin_ramp sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16   $ comparator diodes
 XRL1   r1  r1  vin_ramp vin_ramp sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 XRL2   r2  r2  vin_ramp vin_ramp sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XRL3   r3  r3  vin_ramp vin_ramp sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clamp diode
+VSENR3 r3s r3 0
+XRL3   r3s r3s vin_ramp vin_ramp sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clamp diode
 
 * ------------------------------------------------------------------------------
 * Forced bias and its consumers
@@ -35,7 +36,8 @@ VSENF  f0s f0 0
 XFL0   f0s f0s vin_fix vin_fix sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 XFL1   f1  f1  vin_fix vin_fix sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 XFL2   f2  f2  vin_fix vin_fix sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XFL3   f3  f3  vin_fix vin_fix sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VSENF3 f3s f3 0
+XFL3   f3s f3s vin_fix vin_fix sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The forced copy is held in its running state for the operating point only.
 .ic v(xfix.ng)=0.6 v(xfix.pg)={vdd-1.05} v(xfix.kick)=0
@@ -45,15 +47,19 @@ XFL3   f3  f3  vin_fix vin_fix sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save i(vsenr) i(vsenf) v(vin_ramp)
+save i(vsenr) i(vsenf) i(vsenr3) i(vsenf3) v(vin_ramp)
 tran 20n 30u
 meas tran ramped find i(vsenr) at=29.9u
 meas tran forced find i(vsenf) at=29.9u
+meas tran clamp_ramped find i(vsenr3) at=29.9u
+meas tran clamp_forced find i(vsenf3) at=29.9u
 let ratio = ramped / forced
+let clamp_ratio = clamp_ramped / clamp_forced
 let ramped_ua = ramped * 1e6
 let forced_ua = forced * 1e6
 echo "startup_ratio = $&ratio"
 echo "ramped_ua = $&ramped_ua"
 echo "forced_ua = $&forced_ua"
+echo "clamp_startup_ratio = $&clamp_ratio"
 .endc
 .end

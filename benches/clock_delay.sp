@@ -17,6 +17,7 @@ rsupply  supply vin     0.2
 csupply  vin    0       1n
 vout     vout   0       dc 0.7
 vword    word   0       dc {vdd}
+vhalf    half   0       dc {0.5*vdd}
 
 * ------------------------------------------------------------------------------
 * Phase clock from a controller output: 80 ps edges behind 500 ohm
@@ -34,18 +35,19 @@ xphase   vin vout 0 clk_delayed word word word word dcm_phase
 * ------------------------------------------------------------------------------
 
 .tran 10p 30n
-.save v(phase_clk) v(clk_delayed) v(xphase.gate)
-
-.meas tran clock_at       when v(phase_clk)='0.5*vdd'   rise=2
-.meas tran latch_at       when v(xphase.gate)='0.5*vdd' fall=2
-.meas tran switch_at      when v(clk_delayed)='0.5*vdd' rise=2
-.meas tran latch_delay_ns param='(latch_at - clock_at) * 1e9'
-.meas tran clock_delay_ns param='(switch_at - clock_at) * 1e9'
+.save v(phase_clk) v(clk_delayed) v(xphase.gate) v(half)
 
 .control
 set num_threads=1
 run
 rusage all
+meas tran clock_at  when v(phase_clk)=v(half)   rise=2
+meas tran latch_at  when v(xphase.gate)=v(half) fall=2
+meas tran switch_at when v(clk_delayed)=v(half) rise=2
+let latch_delay = (latch_at - clock_at) * 1e9
+let clock_delay = (switch_at - clock_at) * 1e9
+echo "latch_delay_ns = $&latch_delay"
+echo "clock_delay_ns = $&clock_delay"
 .endc
 
 .end

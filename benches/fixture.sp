@@ -29,8 +29,10 @@ vmeas_vrefh vrefh_pin vrefh    0
 * ------------------------------------------------------------------------------
 * 200 MHz clock, 100 ps edges behind 50 ohm
 * ------------------------------------------------------------------------------
+* CLK starts high, so that the operating point holds the comparators in reset
+* as a running clock leaves them, and their trim reference starts settled.
 
-vclk_src   clk_src   0       pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+vclk_src   clk_src   0       pulse({vdd} 0 1n 100p 100p 2.4n 5n)
 rclk       clk_src   clk_pin 50
 vmeas_clk  clk_pin   clk     0
 

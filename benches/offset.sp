@@ -17,7 +17,12 @@ vlevel   level   0 dc {vdd}
 rsupply  supply  vin 0.2
 csupply  vin     0 1n
 
-vclk_src clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+* CLK starts high, so that the operating point holds the comparators in
+* reset as a running clock leaves them. A start in evaluation drives every trim
+* unit's drain to VIN, and the first reset then kicks the trim reference gate
+* (tref) by about 0.15 V, which takes about 1 us to settle and moves the step
+* between calibration and the measurement after it.
+vclk_src clk_src 0 pulse({vdd} 0 1n 100p 100p 2.4n 5n)
 rclk     clk_src clk 50
 
 * EN stays low for the pre-calibration ramp, then starts calibration
@@ -187,5 +192,6 @@ if spread > 8
   let trim_step_mv = moved / spread
   echo "trim_step_mv = $&trim_step_mv"
 end
+rusage all
 .endc
 .end

@@ -9,11 +9,14 @@
 .param vdd=1.8
 
 * ------------------------------------------------------------------------------
-* Load: 1 mA, 10 mA from 350 ns, 1 mA from 750 ns, 10 ns edges
+* Load: 1 mA, 10 mA from 450 ns, 1 mA from 800 ns, 10 ns edges
 * ------------------------------------------------------------------------------
+* The output droops by about 40 mV while the comparators calibrate, and the
+* loop takes about 100 ns to recover from READY, so the 1 mA window starts at
+* 250 ns. The measurement prints how long before each window the loop settled.
 
 vmeas_load vout load 0
-iload      load 0 pwl(0 1m 350n 1m 360n 10m 750n 10m 760n 1m)
+iload      load 0 pwl(0 1m 450n 1m 460n 10m 800n 10m 810n 1m)
 .ic v(vout)=0.7
 
 * ------------------------------------------------------------------------------

@@ -19,7 +19,7 @@ rload      vout 0 70
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 100p 800n
+.tran 100p 600n
 .save v(vout) v(vin) v(en) v(ready)
 +     @m.xdut.xcore.xclamp.xmps.msky130_fd_pr__pfet_01v8[id]
 +     @m.xdut.xcore.xclamp.xmns.msky130_fd_pr__nfet_01v8[id]

@@ -8,6 +8,7 @@
 .include fixture.sp
 .param vdd=1.8
 .param iload=5m
+.param tstop=450n
 
 * ------------------------------------------------------------------------------
 * Load
@@ -20,8 +21,9 @@ iload      load 0 dc {iload}
 * ------------------------------------------------------------------------------
 * Run: the last 200 ns are measured
 * ------------------------------------------------------------------------------
+* tstop is longer only for the long runs of the make target long-runs.
 
-.tran 100p 450n
+.tran 100p {tstop}
 .save v(vout) v(vin) i(vmeas_vin) v(vref) i(vmeas_vref) v(vrefl) i(vmeas_vrefl)
 +     v(vrefh) i(vmeas_vrefh) v(clk) i(vmeas_clk) v(en) i(vmeas_en)
 

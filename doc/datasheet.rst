@@ -22,11 +22,12 @@ word that the phase latches is its code stepped by the decision of half a cycle 
 therefore arrives in packets of one capacitor unit every 5 ns. Outside the window of 0.675 to
 0.725 V the phase that turns takes full scale or zero, and a push-pull shunt clamp fires. For four
 master cycles after an override ends, the opposite override and clamp are blanked, and no code
-steps against the override.
+steps against the override. Note that nothing holds the four codes together, so in steady state
+two phases can carry the load at a 10 ns rhythm.
 
 At enable, each comparator's signal input is shorted to its reference and its 5-bit offset trim
-is found by binary search, all three at once, in ten master cycles. READY rises one cycle after
-the inputs reconnect.
+is found by binary search, all three at once, in eleven master cycles. READY rises one cycle
+after the inputs reconnect.
 
 2. Pins
 -------
@@ -50,7 +51,8 @@ The pins of the IP are listed below. Logic levels are VIN and VSS.
      - 200 MHz master clock
    * - EN
      - input
-     - low parks every cell phase by phase, then resets the controller, and turns the clamp off
+     - low clears READY and turns the clamp off at once, parks every cell phase by phase, then
+       resets the controller
    * - VREF, VREFL, VREFH
      - input
      - 0.700, 0.675 and 0.725 V, each with 20 pF of decoupling inside

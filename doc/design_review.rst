@@ -85,8 +85,8 @@ marked as the project's own.
      - Calibration ends one cycle before READY, and the clamp and the override act only on
        decisions sampled after the inputs reconnect.
      - Controller override test, which fails if a clamp enable or a word acts on a decision taken
-       with shorted inputs. The clamp charge after READY in the startup bench is not built yet and
-       is listed in ``signoff/pending``.
+       with shorted inputs. The project's own rows clamp_before_ready and clamp_sink_after_ready
+       (startup bench, every corner).
    * - R9
      - An asynchronous clear at EN falling bypasses the dead time, so switch pairs overlap for 0.15
        to 0.3 ns (5 to 10 pC of shoot-through).
@@ -100,3 +100,82 @@ marked as the project's own.
      - Both clamp branches are gated by the EN pin in transistors, so EN low turns them off with no
        clock.
      - The project's own row clamp_off_en_low (clamp bench, EN low, CLK stopped).
+
+2. Review of the First Cut and of the Drawn Phase
+-------------------------------------------------
+
+The first cut was read as netlists and waveforms, and its CI run was repeated on a clean clone.
+That reading added C1 to C5. A reading of the plan for the drawn phase, the model and the flow
+added D1 to D3. The table below gives each finding in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``ready`` left its unknown power-up state as 1, and the reset needed four cycles of EN low,
+       so the source clamp drew 7 to 10 mA for 11 ns after EN rose and VOUT jumped 26 mV. With EN
+       high from power-up the controller never reset.
+     - serious
+     - EN low clears ``ready`` and ``cal`` through an asynchronous run flop, released on a falling
+       edge, and ``ready`` gates both clamp enables. The phases keep their parked release. EN
+       must stay low for eight cycles of CLK, which every bench honours (EN rises at 45 ns).
+     - Controller reset test (EN high at power-up with the clock stopped, then low) and park test.
+       The project's own rows clamp_before_ready and clamp_sink_after_ready (startup bench, every
+       corner).
+   * - C2
+     - Independent phase codes drifted to (13, 0, 11, 0) at tt and 10 mA, with a sustained band of
+       21.9 mV, while the regulate bench's short window read 9.7 mV.
+     - serious
+     - Not fixed. Codes held within one step rang in the plant test, and with a second step of the
+       word they held together but rang through both thresholds at fast on the drawn phase
+       (``doc/failures.rst``, 4.7 to 4.9 and 4.13). The regulate bench's windows now start after
+       the loop's recovery, which the bench prints.
+     - The project's own rows code_spread_regulate and code_spread_5ma (on the pending list),
+       band_1ma, band_5ma, settled_before_1ma and settled_before_10ma at every corner.
+   * - C3
+     - The StrongARM departure rested on an argument, and the three static tails cost 0.27 mW of
+       the no-load budget.
+     - serious
+     - See section 3.
+     - benches/blocks/strongarm_speed.sp at slow, and the offset rows.
+   * - C4
+     - The decision-to-word path missed by 0.45 ns at the slow Liberty, and the comparator took
+       1.58 to 1.68 ns against the SDC's 1.5 ns.
+     - serious
+     - The SDC takes the measured decision delays and slew. The blank flags are flops of their
+       own, the enable of the word acts in its last cell, the codes sample the decision at the
+       falling edge, the calibration reads on falling edges, and each phase clock passes
+       ``dcm_clock_delay``, so the word latch closes 1.33 to 2.09 ns later.
+     - The project's own rows controller_setup_slack (at least 0.5 ns at ss_n40C_1v76 with a 5%
+       derate), controller_hold_slack, latch_close_earliest and latch_close_latest.
+   * - C5
+     - The trim step was 1.47 to 2.10 mV at fast, and calibrated offsets reached 1.86 mV.
+     - margin
+     - See section 3.
+     - The offset rows at three corners, and the trim step printed by the offset bench.
+   * - D1
+     - Magic writes one device a gate region, so an extracted phase could hold 320 to 1,250
+       instances against the schematic's 173.
+     - serious
+     - ``layout/extract_phase.tcl`` extracts with Magic's own parallel-device merge, capacitance
+       only, and sign-off takes it with ``extracted =``. The first extraction held 1,446
+       instances, the merged one 301 (173 MOSFETs and 128 MIM units, which Magic does not merge).
+     - LVS of ``signoff/dcm_phase.toml`` and the README's run-cost table.
+   * - D2
+     - One charge packet a phase turn cannot model the ripple within 25%.
+     - serious
+     - Not built yet: the real-number model is listed in ``signoff/pending``.
+     - The model's agreement goals, when the model is built.
+   * - D3
+     - Zero slack before placement leaves negative slack after the stock flow's port buffers and
+       derate.
+     - serious
+     - As C4, with the latch close credited as a negative output delay from its earliest measured
+       value at fast, not as a generated clock.
+     - The project's own row controller_setup_slack; later the flow's slack rows.

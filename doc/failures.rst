@@ -131,6 +131,16 @@ run), its cause and its fix.
    1 uA row. Cause: subthreshold leakage of the source switch at L = 0.15 um and 85 C. Fix:
    L = 0.18 um at the same W/L, which gives 10 nA.
 
+3.16 Clamp current outside 6 to 10 mA at the crossed corners
+   The clamp bench gave 11.5 mA (source) and 12.8 mA (sink) at ss, 1.71 V and 85 C, and 4.15 mA
+   (source) at ff, 1.71 V and -40 C. Causes: the constant-gm bias current spans 7.7 to 15.3 uA over
+   the specification's supply and temperature ranges, and the 10 um output fingers fed from 2 and
+   2.5 um diodes moved the mirror ratios by up to 40%. Fix: the clamp's reference mixes the core
+   current with a gate-voltage-over-resistor current that falls with temperature, the big
+   mirrors are copies of their diode's own finger, and the source kick capacitor went from 0.2 to
+   0.155 pF. Over the three corners at both supply and temperature extremes the clamp now gives
+   6.18 to 9.81 mA (source) and 6.27 to 9.43 mA (sink).
+
 4. Controller
 -------------
 
@@ -156,5 +166,105 @@ run), its cause and its fix.
 4.5 Decision-to-word path
    Synthesis merged the late decisions with flip-flop signals into wide gates, and the path missed
    timing at tt by 0.34 ns. Fix: ``dcm_word_select`` places the kit's cells by hand, so each
-   decision passes two cells. tt now meets, but the unplaced netlist still misses by 0.45 ns at
-   the slow Liberty corner (see the pending list).
+   decision passes two cells. tt now meets, but the unplaced netlist still missed by 0.45 ns at
+   the slow Liberty corner (see 4.10).
+
+4.6 Clamp on for 11 ns at enable
+   ``ready`` left its unknown power-up state as 1 and the reset needed four cycles of EN low, so
+   the source clamp drew 7 to 10 mA from 20.1 to 31 ns in every whole-circuit run. Fix: an
+   asynchronous run flop clears ``ready`` and ``cal`` while EN is low, and the benches hold EN low
+   for 45 ns. The startup bench at tt now gives 0.016 pC of clamp charge before READY.
+
+4.7 Phase codes drifted apart
+   Independent codes settled to (13, 0, 11, 0) at tt and 10 mA with a 21.9 mV band. Cause: each
+   code integrated the decision at a fixed place in the pattern of transfers, and nothing held
+   the split between phases. Not fixed: the attempts in 4.8, 4.9 and 4.13 were not kept, and the
+   rows on the code spread stand on the pending list.
+
+4.8 Balanced codes rang from threshold to threshold (plant test, three attempts)
+   One total code stepped by one a cycle and shared over the phases gave a 31.9 mV band at tt and
+   5 mA, the total swinging from 6 to 21 with a 120 ns period. Steps clamped to within one step
+   of the other codes gave 38.3 mV at tt and 51.1 mV with overrides at fast and 5 mA. Cause:
+   with balanced codes the loop is a plain double integrator with the output capacitance, and
+   the drift of 4.7 had been halving its gain by saturating two phases. A second step of the word
+   on the live decision, which the code does not keep, gave 2.8 to 9.5 mV in the plant test at
+   every corner and load (see 4.13 for the transistors).
+
+4.9 Registered word options too slow and too costly
+   A base code and a mask of the higher phases, with the next phase's word options registered
+   at every falling edge, kept the codes balanced but missed by 2.57 ns at ss_n40C_1v76 and drew
+   0.36 mW at no load against 0.20 (OpenSTA, plant activity). Cause: the next state and the next
+   options chained four adders in one cycle, and 20 flops clocked every cycle. Per-phase
+   registers that test the other three codes for equality with their own code plus or minus one
+   then met +0.02 ns at 0.21 mW, and flops of their own for the neighbouring values met +0.51 ns
+   at 0.34 mW, over the no-load budget.
+
+4.10 Decision-to-word path at the slow Liberty
+   With the measured comparator delay the path missed by 1.63 ns at ss_n40C_1v76 with a 5% derate.
+   Fixes, in order: the blank flags became flops of their own (-0.93 ns), the word's enable moved
+   into its last cell and the codes sample the decision at the falling edge (-0.97 ns with the
+   larger input delay), the SDC took the measured slew in place of a driving cell and the later
+   latch close of ``dcm_clock_delay`` as a negative output delay (-0.11 ns), the calibration
+   moved to falling edges (+0.12 ns), ready alone clears the blanking (+0.16 ns), the reset
+   history became a two-cycle path (+0.51 ns), and the run flop releases on a falling edge, which
+   also cleared a removal failure of 0.14 ns (+0.63 ns).
+
+4.11 Override test failed at power-up in RTL
+   The test held EN low from time 0, so the asynchronous clear saw no edge and ``cal`` came out of
+   X as 1 for one cycle. Silicon clears on the level. Fix: the test lets EN fall from X just
+   after power-up, as the pin's level does.
+
+4.12 Latch gate slow in the drawn phase
+   On the extracted phase the word latch closed 3.0 to 4.5 ns after the phase clock, against
+   1.2 to 1.8 ns on the schematic. Cause: the gate lines run the length of the 790 um transistor
+   row (130 fF) behind minimum-size gates. Fix: the latch gate's NAND is three fingers wide and
+   its inverter four. Six fingers crashed the kit's generator in Magic, and so did five. The delay
+   chain was then shortened to L = 0.65 um, for 1.33 to 2.09 ns at fast and slow.
+
+4.13 Balanced codes with the second step unstable at fast on the drawn phase
+   With the codes held within one step and the word's second step, the regulate bench on the
+   extracted phase gave a 96.5 mV band at 10 mA with 19 override cycles and 45.5% efficiency at
+   fast, and 29 mV at slow (the bands at tt on the schematic were 20.6 mV at 10 mA and 22.8 mV at
+   5 mA). Cause: the later latch close of 4.10 and the phase's own delays add to the loop's
+   latency, and the second step doubles the loop's proportional gain, so the limit cycle at the
+   largest unit charge reached both thresholds. Fix: the independent codes of the first cut are
+   back, with every timing change of 4.10 kept.
+
+4.14 Comparator output too slow for the controller's pins
+   The SR latch drove the output wire and about 110 fF of the controller's select pins with
+   0.87 ns edges, and decided 2.52 ns after the falling edge at slow. Fix: a two-stage output
+   buffer (taper 1 to 4), which gives 2.21 ns at slow and 0.29 ns edges with the pins in place.
+
+5. Layout
+---------
+
+5.1 Generator cells shared a name
+   ``magic::gencell`` names its cells by a short hash, and an nfet of w = 0.54 um with eight
+   fingers got the name of one of w = 0.84 um with four. The second was placed with the first's
+   geometry, and extraction showed w = 0.885 um and l = 0 devices. Fix: every generated cell is
+   renamed at once after its parameters.
+
+5.2 MIM spacing
+   Met3 straps between stacked units sat within 1.34 um of the MIM and left 0.9 um plate gaps
+   (15,739 capm.11 errors in Magic, capm.2b in KLayout). Fix: no met3 straps, the bottom plates
+   join through the generator's met4 strip, and the pitch became 28.9 x 27.4 um.
+
+5.3 Via under the MIM
+   The dummies' via2 to vss sat under the MIM (capm.8, via2.4). Fix: the via moved into the plate
+   margin beside the MIM.
+
+5.4 Metal4 spacing to the wide plates
+   The 2 um bottom-plate drops and the jumper pads sat 0.375 um from the wide top plates, which
+   need 0.4 um (met4.5b). Fix: 0.475 and 0.425 um.
+
+5.5 Latch-up taps
+   The 24 and 26 um switch fingers had a tap only below them, up to 27 um away (LU.2, LU.3). Fix:
+   a second tap above every device taller than 12 um, strapped to the lower one in met1. It first
+   sat 0.22 um from the gate contacts (licon.9, psdm.5a) and moved up by 0.05 um.
+
+5.6 Extracted phase six points less efficient than its schematic
+   The phase bench gave 66.9% at tt on the extracted phase against 72.9% on the schematic. Cause:
+   the bottom plates carry about 110 fF a unit (8%, where the schematic's estimate was 2%) and the
+   top plates about 70 fF. No fix in this revision. The phase row (at least 50%) holds with 65.3%
+   at slow.
+

@@ -11,20 +11,21 @@ XMPD   ibias ibias vin  vin sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1   ad=0.58
 XMPR   nref  ibias vin  vin sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 10 uA into the nmos diode
 XMND   nref  nref  vss  vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  nf=1   ad=0.73 as=0.73 pd=5.58 ps=5.58    $ narrower diodes lose the ratio at slow
 
-* The big mirrors are m copies of one 10 um finger, because a single instance
-* wider than the model bins (about 1000 um) finds no model.
+* The big mirrors are m copies of their diode's own finger. A single instance
+* wider than the model bins (about 1000 um) finds no model, and 10 um fingers
+* against the narrow diodes moved the ratio by a third over corners.
 
 * ------------------------------------------------------------------------------
 * Source branch
 * ------------------------------------------------------------------------------
-XMPO   psrc  ibias vin  vin sky130_fd_pr__pfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=200 $ 7.2 to 8.0 mA over corners (clamp bench)
-XMPS   vout  fireb psrc vin sky130_fd_pr__pfet_01v8 w=240  l=0.18 nf=20  ad=34.8 as=38.4 pd=7.0 ps=31.2  $ 0.1 V at 8 mA, slow; l=0.18 cuts the off leakage at fast from 1.5 uA to 10 nA
+XMPO   psrc  ibias vin  vin sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58  m=785 $ 6.2 to 9.8 mA over process, supply and temperature (clamp bench)
+XMPS   vout  fireb psrc vin sky130_fd_pr__pfet_01v8 w=240  l=0.18 nf=20  ad=34.8 as=38.4 pd=7.0 ps=31.2  $ drops 0.5 (fast) to 0.8 V (slow); l=0.18 cuts the off leakage at fast from 1.5 uA to 10 nA
 
 * ------------------------------------------------------------------------------
 * Sink branch
 * ------------------------------------------------------------------------------
-XMNO   nsnk  nref  vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.3  nf=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 m=180 $ 9.4 to 9.6 mA over corners (clamp bench)
-XMNS   vout  fire  nsnk vss sky130_fd_pr__nfet_01v8 w=100  l=0.15 nf=10  ad=14.5 as=16 pd=2.9  ps=13    $ 0.1 V at 8 mA, slow
+XMNO   nsnk  nref  vss  vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  nf=1   ad=0.73 as=0.73 pd=5.58  ps=5.58  m=714 $ 6.3 to 9.4 mA over process, supply and temperature (clamp bench)
+XMNS   vout  fire  nsnk vss sky130_fd_pr__nfet_01v8 w=100  l=0.15 nf=10  ad=14.5 as=16 pd=2.9  ps=13    $ 0.2 V at 8.8 mA, slow
 
 * ------------------------------------------------------------------------------
 * Gate kick cancellation
@@ -38,7 +39,7 @@ XMK1   fire_lag_source fireb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 XMK2   fire_lag_source fireb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMK3   fire_lag_sink   fire  vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK4   fire_lag_sink   fire  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCKP   fire_lag_source ibias sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9                                          $ 0.2 pF, matched to the source kick
+XCKP   fire_lag_source ibias sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8                                          $ 0.155 pF, matched to the source kick
 XCKN   fire_lag_sink   nref  sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3                                        $ 0.26 pF, matched to the sink kick
 CPKP   ibias vss   4f
 CPKN   nref  vss   4f

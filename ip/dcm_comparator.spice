@@ -30,11 +30,18 @@ XMSDP  gref vss  ref  vin sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=2 ad=0.58  as
 * ------------------------------------------------------------------------------
 * Bias mirror
 * ------------------------------------------------------------------------------
+* The trim reference mirrors the diode with its own finger width, so that the
+* ratio holds over process and the step follows only the pair's gm over
+* temperature. A 0.42 um mirror here moved the step by a third between ss and ff.
+* The tref gate carries about 3.6 pF of unit gates on 1.4 uA, so it settles
+* in about 1 us. With CLK stopped low the comparator rests in evaluation, every
+* unit drain sits at VIN, and the first reset kicks tref by about 0.15 V. CLK
+* must therefore run, or stand high, for 2 us before EN starts calibration.
 XMBD   ibias ibias vin vin sky130_fd_pr__pfet_01v8 w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16     $ 10 uA diode, low overdrive for tail headroom
 XMBT   tail  ibias vin vin sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=21.2 ps=30.2      $ 5x, 50 uA tail for speed at slow
-XMBR   nref  ibias vin vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ about 1.2 uA for the trim reference
-XMBN   nref  nref  vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMBM   tref  nref  vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBR   nref  ibias vin vin  sky130_fd_pr__pfet_01v8 w=4.4  l=0.5 nf=1 ad=1.28  as=1.28  pd=9.38 ps=9.38   $ 5.5 uA, diode finger width
+XMBN   nref  nref  vss vss  sky130_fd_pr__nfet_01v8 w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=4 mult=4
+XMBM   tref  nref  vss vss  sky130_fd_pr__nfet_01v8 w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ quarter, 1.4 uA
 XMBU   tref  tref  vin vin  sky130_fd_pr__pfet_01v8 w=0.5  l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7 mult=7   $ seven trim units, sets the lsb
 
 * ------------------------------------------------------------------------------
@@ -71,14 +78,21 @@ XMBB1  set   outb vin  vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 a
 XMBB2  set   outb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * nor latch, set when inp wins
-XMQP1  qp1   clr  vin  vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ series pull-up, drives the output wire
-XMQP2  out   outq qp1  vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQN1  out   clr  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQN2  out   outq vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQP1  qp1   clr  vin  vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ series pull-up
+XMQP2  q     outq qp1  vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQN1  q     clr  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQN2  q     outq vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMQP3  qp2   set  vin  vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQP4  outq  out  qp2  vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQP4  outq  q    qp2  vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQN3  outq  set  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMQN4  outq  out  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQN4  outq  q    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Output buffer. The latch alone gave 0.87 ns edges on the output wire and
+* the controller's select pins at slow, which cost the word path 0.4 ns.
+XMOA1  qb    q    vin  vin sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ taper 1 : 4
+XMOA2  qb    q    vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMOB1  out   qb   vin  vin sky130_fd_pr__pfet_01v8 w=6    l=0.15 nf=2 ad=0.87  as=1.74  pd=3.58 ps=7.16  $ 40 fF of wire and about 40 fF of pins
+XMOB2  out   qb   vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
 * ------------------------------------------------------------------------------
 * Trim DAC
@@ -141,6 +155,8 @@ CWINP  inp   vss 10f
 CWREF  ref   vss 10f
 CWCAL  cal   vss 5f
 CWOUT  out   vss 10f
+CWQ    q     vss 1f
+CWQB   qb    vss 1f
 CWIB   ibias vss 10f
 CWG    gate  vss 2f
 CWGR   gref  vss 2f

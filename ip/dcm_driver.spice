@@ -25,11 +25,6 @@ XC2     out      b        vin      vin   sky130_fd_pr__pfet_01v8 w=4.32 l=0.15 n
 * land its edges with S2's. At ratio 4 it leads S2 by about 80 ps.
 XD1     outb     a        vss      vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m={units}
 XD2     outb     a        vin      vin   sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 m={units}
-
-* local wires
-Ca      a        vss      {2f*units}
-Cb      b        vss      {1f*units}
-
 .ends dcm_driver
 
 * ------------------------------------------------------------------------------
@@ -48,9 +43,4 @@ XY1     y        x        vss      vss   sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 n
 XY2     y        x        vin      vin   sky130_fd_pr__pfet_01v8 w=1.36 l=0.15 nf=1 ad=0.3944 as=0.3944 pd=3.3  ps=3.3  m={units}
 XZ1     out      y        vss      vss   sky130_fd_pr__nfet_01v8 w=2.68 l=0.15 nf=1 ad=0.7772 as=0.7772 pd=5.94 ps=5.94 m={units}
 XZ2     out      y        vin      vin   sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 nf=1 ad=1.5544 as=1.5544 pd=11.3 ps=11.3 m={units}
-
-* local wires
-Cx      x        vss      {1f*units}
-Cy      y        vss      {1f*units}
-
 .ends dcm_driver_parallel

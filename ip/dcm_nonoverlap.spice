@@ -53,12 +53,4 @@ XR11    return1  phi1     vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 n
 XR12    return1  phi1     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XR21    return2  phi2     vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR22    return2  phi2     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* local wires
-Cclkb   clkb     vss      2f
-Ca1     a1       vss      1f
-Ca2     a2       vss      1f
-Cr1     return1  vss      3f
-Cr2     return2  vss      3f
-
 .ends dcm_nonoverlap

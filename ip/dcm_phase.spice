@@ -37,14 +37,6 @@ XG8     gb       enb      vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 n
 Xseries   vin vss ser_b ser_n ser_p         dcm_driver          units={units}
 Xparallel vin vss par_b par                 dcm_driver_parallel units={units}
 Xcell     vin vout vss ser_p ser_n par      dcm_sc_cell         units={units}
-
-* local wires
-Chold   hold     vss      1f
-Cen     en       vss      {2f+1f*units}
-Cenb    enb      vss      {2f+1f*units}
-Cser_b  ser_b    vss      {1f*units}
-Cpar_b  par_b    vss      {1f*units}
-
 .ends dcm_phase_bit
 
 * ------------------------------------------------------------------------------
@@ -54,8 +46,8 @@ Cpar_b  par_b    vss      {1f*units}
 .subckt dcm_phase vin vout vss clk word3 word2 word1 word0
 
 * clock input pair
-XK1     clkb     clk      vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK2     clkb     clk      vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK1     clkb     clk      vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+XK2     clkb     clk      vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
 XK3     clkin    clkb     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK4     clkin    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -66,13 +58,15 @@ Xnonoverlap vin vss clkin phi1 phi2 dcm_nonoverlap
 * ------------------------------------------------------------------------------
 * Transparent while clk is low and phi2 is high. Closing follows the clock edge,
 * ahead of phi2 and phi1, and opening waits for phi2 after phi1 has fallen.
+* The gate lines run the length of the phase (about 130 fF extracted), so the
+* gate and its inverter are three and four fingers wide.
 
-XT1     gateb    clkb     tn       vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT2     tn       phi2     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT3     gateb    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT4     gateb    phi2     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT5     gate     gateb    vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XT6     gate     gateb    vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XT1     gateb    clkb     tn       vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
+XT2     tn       phi2     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
+XT3     gateb    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
+XT4     gateb    phi2     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
+XT5     gate     gateb    vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4
+XT6     gate     gateb    vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4
 
 * ------------------------------------------------------------------------------
 * Bit slices, word0 switches one capacitor unit
@@ -89,14 +83,4 @@ Xbit3   vin vout vss phi1 phi2 gate gateb word3 dcm_phase_bit units=8
 * 28.2 pF per 1000 x 4 um gate at 0.7 V and tt, 18 give 0.51 nF.
 
 XDC     vss      vout     vss      vss   sky130_fd_pr__nfet_01v8 w=1000 l=4 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 m=18
-
-* phase-wide wires
-Cphi1   phi1     vss      20f
-Cphi2   phi2     vss      20f
-Cgate   gate     vss      10f
-Cgateb  gateb    vss      10f
-Cclk    clk      vss      5f
-Cclkb   clkb     vss      2f
-Cclkin  clkin    vss      2f
-
 .ends dcm_phase

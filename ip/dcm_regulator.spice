@@ -23,6 +23,11 @@ xcore vin vss vout clk en vref vrefl vrefh ready
 * The controller is RTL, so its supply current is not simulated. The benches add
 * OpenSTA's estimate from this run's own activity (controller.vcd).
 
+* pin loads of the synthesised controller at ss_n40C_1v76 (OpenSTA report_net)
+cpin_target above_target vss 114f
+cpin_lower  above_lower  vss 25f
+cpin_upper  above_upper  vss 28f
+
 asense [clk_ctrl en above_target above_lower above_upper]
 +      [clk_d en_d target_d lower_d upper_d] sense
 .model sense adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)

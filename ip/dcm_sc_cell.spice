@@ -12,13 +12,6 @@
 
 XC1     top      bottom   sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7 m={8*units}
 
-* plate and wire loads
-Cplate  bottom   vss      {0.02*10.7p*units}
-Ctop    top      vss      {4f*units}
-Cser_p  ser_p    vss      {5f*units}
-Cser_n  ser_n    vss      {5f*units}
-Cpar    par      vss      {5f*units}
-
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
@@ -30,5 +23,4 @@ XS1     top      ser_p    vin      vin   sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=
 XS2     bottom   ser_n    vout     vss   sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 m={units}
 XS3     top      par      vout     vss   sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 m={units}
 XS4     bottom   par      vss      vss   sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={units}
-
 .ends dcm_sc_cell

@@ -5,15 +5,18 @@
 # ------------------------------------------------------------------------------
 # Measured figures
 # ------------------------------------------------------------------------------
-# Comparator decision after the falling edge, 2 mV overdrive, loaded as in the
-# core: latest at slow, earliest at fast (benches/blocks/comparator_delay.sp).
-# Phase clock pin to the closing of the word latch through dcm_clock_delay:
-# earliest at fast, latest at slow (benches/clock_delay.sp).
-set decision_latest      1.68
-set decision_earliest    0.50
-set decision_slew        0.20
-set latch_close_earliest 1.30
-set latch_close_latest   1.90
+# Comparator decision after the falling edge of the IP's CLK pin, 2 mV
+# overdrive, loaded as in the core with this block's pins: 2.21 ns at slow,
+# 1.48 ns at fast, 0.29 ns edges (benches/blocks/comparator_delay.sp). The
+# clock buffer delays this block's clock by 0.14 to 0.23 ns, so the input
+# delays take 0.14 ns off the latest and 0.23 ns off the earliest.
+# Phase clock pin to the closing of the word latch through dcm_clock_delay on
+# the extracted phase: 1.33 ns at fast, 2.09 ns at slow (benches/clock_delay.sp).
+set decision_latest      2.07
+set decision_earliest    1.25
+set decision_slew        0.29
+set latch_close_earliest 1.33
+set latch_close_latest   2.20
 
 # ------------------------------------------------------------------------------
 # Clock
@@ -48,9 +51,22 @@ set_output_delay -min [expr {-$latch_close_latest}]   -clock clk [get_ports {wor
 
 # A phase's code is written at the falling edge after that phase rises and is
 # read only when it rises again, three and a half cycles later.
-set codes [get_cells {*code*sky130_fd_sc_hd__df*}]
+set codes [get_cells {phase\[?\].code_sky130_fd_sc_hd__df*}]
 set_multicycle_path -setup 4 -from $codes -to [get_ports {word[*]}]
 set_multicycle_path -hold  3 -from $codes -to [get_ports {word[*]}]
+
+# A phase steps against the codes of the three others. The phase that rose
+# one cycle before wrote its code one cycle ago, the two before it two and
+# three cycles ago, so those paths have two cycles.
+for {set phase 0} {$phase < 4} {incr phase} {
+    set to [get_cells "phase\\\[$phase\\\].code_sky130_fd_sc_hd__df*"]
+    foreach back {1 2} {
+        set other [expr {($phase + $back) % 4}]
+        set from [get_cells "phase\\\[$other\\\].code_sky130_fd_sc_hd__df*"]
+        set_multicycle_path -setup 2 -from $from -to $to
+        set_multicycle_path -hold  1 -from $from -to $to
+    }
+}
 
 # The reset holds for at least four cycles each way, and what it clears on a
 # falling edge holds its value until cal rises after the release.

@@ -236,26 +236,26 @@ module dcm_controller (
     // -------------------------------------------------------------------------
     logic        full_allowed;
     logic        zero_allowed;
-    logic [15:0] codes;
 
     assign full_allowed = modulating & ~blank_low;
     assign zero_allowed = ~blank_high;
 
-    for (genvar p = 0; p < 4; p++) begin : phase
-        localparam int NEXT   = 4 * ((p + 1) % 4);
-        localparam int SECOND = 4 * ((p + 2) % 4);
-        localparam int THIRD  = 4 * ((p + 3) % 4);
+    // each holds sixteen word bits
+    logic hold_up;
+    logic hold_down;
 
+    dcm_fanout_buffer hold_up_buffer   (.in (blank_low),  .out (hold_up));
+    dcm_fanout_buffer hold_down_buffer (.in (blank_high), .out (hold_down));
+
+
+    for (genvar p = 0; p < 4; p++) begin : phase
         logic       code_clock;
         logic [3:0] code;
-        logic [3:0] code_below;
-        logic [3:0] code_above;
-        logic       lowest;
-        logic       highest;
-        logic       step_up;
-        logic       step_down;
-        logic [3:0] word_up;
-        logic [3:0] word_down;
+        logic [3:0] code_up;
+        logic [3:0] code_down;
+        logic [3:0] code_if_below;
+        logic [3:0] code_if_above;
+        logic [3:0] code_next;
 
         // Closes at the falling edge after this phase rises. The decision
         // there is still the one that the phase latched, because the
@@ -266,37 +266,28 @@ module dcm_controller (
             .gated_clock (code_clock)
         );
 
-        // A code steps only while it stays within one step of the other
-        // three, so the phases never drift apart. While an override's charge
-        // is still landing, it must not unlearn it either: after full scale
-        // it may not step down, after zero it may not step up, for as long as
-        // the opposite side is blanked.
-        // The codes always lie within one step, so a code is the lowest
-        // unless another is one below it, and the highest unless another is
-        // one above it.
-        assign code_below  = code - 4'd1;
-        assign code_above  = code + 4'd1;
-        assign lowest      = codes[NEXT +: 4] != code_below && codes[SECOND +: 4] != code_below
-                          && codes[THIRD +: 4] != code_below;
-        assign highest     = codes[NEXT +: 4] != code_above && codes[SECOND +: 4] != code_above
-                          && codes[THIRD +: 4] != code_above;
-        assign step_up     = !blank_low  && code != CODE_FULL && lowest;
-        assign step_down   = !blank_high && code != '0        && highest;
+        // While an override's charge is still landing, the code must not
+        // unlearn it: after full scale it may not step down, after zero it may
+        // not step up, for as long as the opposite side is blanked.
+        assign code_up       = (code == CODE_FULL) ? code : code + 4'd1;
+        assign code_down     = (code == '0)        ? code : code - 4'd1;
+        assign code_if_below = blank_low  ? code : code_up;
+        assign code_if_above = blank_high ? code : code_down;
+
+        // Both outcomes are ready long before the decision, which only
+        // selects between them.
+        dcm_late_select code_select (
+            .select   (above_target),
+            .if_clear (code_if_below),
+            .if_set   (code_if_above),
+            .selected (code_next)
+        );
 
         always_ff @(posedge code_clock)
             if (reset)
                 code <= '0;
-            else if (above_target ? step_down : step_up)
-                code <= above_target ? code - 4'd1 : code + 4'd1;
-
-        assign codes[4*p +: 4] = code;
-
-        // The word takes two steps on the live decision, one that the code
-        // keeps and one more for this transfer only. The second step damps
-        // the loop, which with balanced codes rings from code 6 to 21 at 5 mA
-        // without it (32 mV in the plant test).
-        assign word_up   = (code >= CODE_FULL - 4'd1) ? CODE_FULL : code + 4'd2;
-        assign word_down = (code <= 4'd1)             ? 4'd0      : code - 4'd2;
+            else
+                code <= code_next;
 
         // The word is 0 while not modulating.
         dcm_word_select word_select (
@@ -306,11 +297,11 @@ module dcm_controller (
             .enable       (modulating),
             .full_allowed,
             .zero_allowed,
-            .hold_up      (blank_low),
-            .hold_down    (blank_high),
+            .hold_up,
+            .hold_down,
             .code,
-            .code_up      (word_up),
-            .code_down    (word_down),
+            .code_up,
+            .code_down,
             .word         (word[4*p +: 4])
         );
     end

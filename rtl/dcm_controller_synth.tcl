@@ -13,7 +13,7 @@ set netlist $::env(NETLIST)
 # Liberty view.
 read_liberty -lib $liberty
 read_slang -D DCM_SKY130_CELLS --top dcm_controller \
-    rtl/dcm_clock_gate.sv rtl/dcm_word_select.sv rtl/dcm_controller.sv
+    rtl/dcm_clock_gate.sv rtl/dcm_word_select.sv rtl/dcm_late_select.sv rtl/dcm_controller.sv
 
 # ------------------------------------------------------------------------------
 # Map

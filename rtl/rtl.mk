@@ -6,6 +6,7 @@ RTL_ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 PDK_ROOT      ?= /opt/pdk
 RTL_BUILD     := $(RTL_ROOT)/build/rtl
 RTL_SOURCES   := $(RTL_ROOT)/rtl/dcm_clock_gate.sv $(RTL_ROOT)/rtl/dcm_word_select.sv \
+                 $(RTL_ROOT)/rtl/dcm_late_select.sv \
                  $(RTL_ROOT)/rtl/dcm_controller.sv
 RTL_COSIM     := $(RTL_ROOT)/rtl/dcm_controller_cosim.sv
 RTL_VVP       := $(RTL_BUILD)/dcm_controller.vvp

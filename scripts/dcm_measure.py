@@ -386,12 +386,24 @@ def bench_regulate(data, corner, folder):
                                for start, stop in (light, heavy))
     codes = read_phase_codes(Path(folder) / "controller.vcd")
     figures["code_spread"] = max(code_spread(codes, start, stop) for start, stop in (light, heavy))
-    for name, (step, stop) in (("up", (up, down)), ("down", (down, float(time[-1])))):
+
+    # recovery after READY and after each step, and how long each window
+    # starts after the loop has settled
+    ready = crossings(time, vector(data, "v_ready"), threshold, True)
+    if len(ready) == 0 or ready[-1] >= light[0]:
+        raise MeasureError("READY did not rise before the 1 mA window")
+    for name, (event, stop, window) in (("ready", (float(ready[-1]), up, light[0])),
+                                        ("up", (up, down, heavy[0])),
+                                        ("down", (down, float(time[-1]), None))):
         try:
-            figures[f"recovery_{name}_ns"] = recovery_time(time, vout, step, stop) * 1e9
+            recovery = recovery_time(time, vout, event, stop)
         except NotShown as reason:
-            figures[f"recovery_{name}_ns"] = None
+            recovery = None
             print(f"note: recovery_{name}_ns not shown: {reason}")
+        figures[f"recovery_{name}_ns"] = None if recovery is None else recovery * 1e9
+        if window is not None:
+            margin = f"settled_before_{'1ma' if name == 'ready' else '10ma'}_ns"
+            figures[margin] = None if recovery is None else (window - event - recovery) * 1e9
     return figures
 
 
@@ -420,14 +432,51 @@ def bench_startup(data, corner, folder):
     return figures
 
 
+def window_table(data, codes, first, length=10 * PERIOD):
+    """(start, stop, band, median, spread) of every whole window from first to the run's end."""
+    time, vout = vector(data, "time"), vector(data, "v_vout")
+    rows = []
+    start = first
+    while start + length <= float(time[-1]) + STEP / 2:
+        band, median = ripple_and_median(time, vout, start, start + length)
+        rows.append((start, start + length, band, median, code_spread(codes, start, start + length)))
+        start += length
+    if not rows:
+        raise MeasureError(f"the run holds no {length * 1e9:g} ns window after {first * 1e9:g} ns")
+    return rows
+
+
 BENCHES = {"steady": (bench_steady, ("median_error_mv", "ripple_mv", "pin_mw", "code_spread")),
            "regulate": (bench_regulate, ("median_1ma_error_mv", "median_10ma_error_mv", "ripple_1ma_mv",
                                          "ripple_10ma_mv", "efficiency_10ma_pct", "undershoot_mv",
-                                         "overshoot_mv", "overrides", "code_spread")),
+                                         "overshoot_mv", "overrides", "code_spread",
+                                         "settled_before_1ma_ns", "settled_before_10ma_ns")),
            "startup": (bench_startup, ("settle_ns", "clamp_before_ready_pc", "clamp_sink_after_ready_pc"))}
 
 
+def main_windows(argv):
+    """Band, median and code spread of every 200 ns window of a long steady run."""
+    parser = argparse.ArgumentParser(description=main_windows.__doc__)
+    parser.add_argument("folder", help="run folder with steady.dat and controller.vcd")
+    parser.add_argument("--first", type=float, default=100.0, help="start of the first window, ns")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    try:
+        rows = window_table(read_wrdata(folder / "steady.dat"), read_phase_codes(folder / "controller.vcd"),
+                            arguments.first * 1e-9)
+    except MeasureError as error:
+        print(f"error: windows: {error}", file=sys.stderr)
+        return 1
+    print(f"{'window (ns)':>16} {'band (mV)':>10} {'median (mV)':>12} {'spread':>7}")
+    for start, stop, band, median, spread in rows:
+        print(f"{start * 1e9:7.0f} {stop * 1e9:8.0f} {band * 1e3:10.2f} {(median - TARGET) * 1e3:+12.2f} {spread:7d}")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["windows"]:
+        return main_windows(argv[1:])
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")

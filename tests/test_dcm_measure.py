@@ -163,7 +163,7 @@ def regulate_data(first_dip, second_dip):
             "v_clk": np.full_like(time, 0.9), "i_clk": np.full_like(time, 1e-4),
             "v_en": np.full_like(time, 1.8), "i_en": np.zeros_like(time),
             "v_clk_ctrl": clock_wave(time), "v_above_lower": np.full_like(time, 1.8),
-            "v_above_upper": np.zeros_like(time)}
+            "v_above_upper": np.zeros_like(time), "v_ready": np.where(time < 100 * NS, 0.0, 1.8)}
 
 
 @pytest.mark.parametrize("first, second", [(0.030, 0.060), (0.060, 0.030)])
@@ -184,6 +184,11 @@ def test_regulate_figures(monkeypatch, first, second):
     # 790 ns (40 ns after its step)
     assert 60 <= figures["recovery_up_ns"] <= 80
     assert 30 <= figures["recovery_down_ns"] <= 50
+    # Undisturbed from READY at 100 ns, 51 ns before the 1 mA window, which
+    # ends where the up-step's 10% point lies, 1 ns after the step starts.
+    assert figures["recovery_ready_ns"] == pytest.approx(0, abs=1e-6)
+    assert figures["settled_before_1ma_ns"] == pytest.approx(51, abs=0.01)
+    assert figures["settled_before_10ma_ns"] == pytest.approx(200 - figures["recovery_up_ns"], abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -330,3 +335,28 @@ def test_garbled_dump_fails(tmp_path):
 def test_missing_dump_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no controller activity dump"):
         measure.read_phase_codes(tmp_path / "controller.vcd")
+
+
+# ------------------------------------------------------------------------------
+# Windows of a long run
+# ------------------------------------------------------------------------------
+
+def test_window_table_follows_a_growing_band():
+    time = np.linspace(0, 500 * NS, 50001)
+    # band 4 mV until 300 ns, 20 mV after, median 700 mV then 702 mV
+    vout = np.where(time < 300 * NS, triangle(time, 0.698, 0.702, 20 * NS),
+                    triangle(time, 0.692, 0.712, 20 * NS))
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    rows = measure.window_table({"time": time, "v_vout": vout}, codes, 100 * NS)
+    assert [round(start * 1e9) for start, *_ in rows] == [100, 300]
+    assert rows[0][2] == pytest.approx(0.98 * 0.004, rel=5e-3)
+    assert rows[1][2] == pytest.approx(0.98 * 0.020, rel=5e-3)
+    assert rows[1][3] == pytest.approx(0.702, abs=1e-4)
+    assert [spread for *_, spread in rows] == [2, 3]
+
+
+def test_window_table_of_a_short_run_fails():
+    time = np.linspace(0, 250 * NS, 25001)
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    with pytest.raises(measure.MeasureError, match="no 200 ns window"):
+        measure.window_table({"time": time, "v_vout": np.full_like(time, 0.7)}, codes, 100 * NS)

@@ -6,6 +6,7 @@
 * section (ss, ff) and add .temp -40 or 85 with vdd 1.71 or 1.89.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+.include ../../ip/dcm_clock_buffer.spice
 .include ../../ip/dcm_comparator.spice
 
 * ------------------------------------------------------------------------------
@@ -13,9 +14,11 @@
 * ------------------------------------------------------------------------------
 vsupply  vin    0 dc {vdd}
 vlevel   level  0 dc {vdd}
-vclk_src clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
-rclk     clk_src clk 50
+vclk_src clk_src 0 pulse({vdd} 0 1n 100p 100p 2.4n 5n)
+rclk     clk_src mclk 50
 iibias   ibias  0 10u
+iibias_l ibias_l 0 10u
+iibias_u ibias_u 0 10u
 vinp     inp_src 0 dc 0.7
 rinp     inp_src inp 0.2
 cinp     inp     0 4n
@@ -28,9 +31,24 @@ vtrim2   trim2 0 dc 0
 vtrim1   trim1 0 dc 0
 vtrim0   trim0 0 dc 0
 
+* The clock comes through the buffer with the other two comparators and the
+* core's wire on it. CLK starts high so that the operating point holds the
+* comparators in reset. Started in evaluation, the first reset kicks the trim
+* reference gate (tref) by about 0.15 V, and it takes about 1 us to settle.
+xclock   vin 0 mclk clk_ctrl clk dcm_clock_buffer
 xdut     vin 0 clk inp ref cal trim4 trim3 trim2 trim1 trim0 ibias out dcm_comparator
-cout     out 0 15f
-.ic v(out)=0 v(xdut.outq)={vdd}
+xlower   vin 0 clk ref_l ref_l cal trim4 trim3 trim2 trim1 trim0 ibias_l out_l dcm_comparator
+xupper   vin 0 clk ref_u ref_u cal trim4 trim3 trim2 trim1 trim0 ibias_u out_u dcm_comparator
+vref_l   ref_l_src 0 dc 0.675
+rref_l   ref_l_src ref_l 1k
+vref_u   ref_u_src 0 dc 0.725
+rref_u   ref_u_src ref_u 1k
+cw_cmp   clk      0 60f
+cw_ctl   clk_ctrl 0 10f
+cout     out   0 40f
+cout_l   out_l 0 40f
+cout_u   out_u 0 40f
+.ic v(out)=0 v(xdut.outq)={vdd} v(out_l)=0 v(xlower.outq)={vdd} v(out_u)=0 v(xupper.outq)={vdd}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -63,8 +81,8 @@ foreach code 0 8 15 16 24 31
   while n < 11
     let middle = (low + high)/2
     alter vinp dc = 0.7 + middle
-    tran 20p 12n
-    meas tran decision find v(out) at=11.5n
+    tran 20p 11n
+    meas tran decision find v(out) at=10.9n
     let result = decision
     destroy all
     if result > $level/2
@@ -77,5 +95,6 @@ foreach code 0 8 15 16 24 31
   let trip = (low + high)/2*1000
   echo "trip_code_$code = $&trip"
 end
+rusage all
 .endc
 .end

@@ -98,30 +98,12 @@ module override_test;
         end
     endtask
 
-    // A code steps by one unless that takes it more than one step from
-    // another code, or against an override whose charge is still landing.
-    function automatic logic [3:0] step(input int rising, input logic above,
+    // a code does not step against an override whose charge is still landing
+    function automatic logic [3:0] step(input logic [3:0] value, input logic above,
                                         input bit hold_down, input bit hold_up);
-        logic [3:0] low  = 4'd15;
-        logic [3:0] high = 4'd0;
-        logic [3:0] value;
-        for (int p = 0; p < 4; p++)
-            if (p != rising) begin
-                low  = (code[p] < low)  ? code[p] : low;
-                high = (code[p] > high) ? code[p] : high;
-            end
-        value = code[rising];
         if (above)
-            return (value == 4'd0 || hold_down || value < high) ? value : value - 4'd1;
-        return (value == 4'd15 || hold_up || value > low) ? value : value + 4'd1;
-    endfunction
-
-    // The word takes two steps on the decision, or none against an override.
-    function automatic logic [3:0] word_of(input logic [3:0] value, input logic above,
-                                           input bit hold_down, input bit hold_up);
-        if (above)
-            return hold_down ? value : (value <= 4'd1) ? 4'd0 : value - 4'd2;
-        return hold_up ? value : (value >= 4'd14) ? 4'd15 : value + 4'd2;
+            return (value == 4'd0 || hold_down) ? value : value - 4'd1;
+        return (value == 4'd15 || hold_up) ? value : value + 4'd1;
     endfunction
 
     // nothing acts on a decision taken with shorted inputs
@@ -168,18 +150,15 @@ module override_test;
                 expected = 4'd0;
                 overrides_zero++;
             end else begin
-                expected = word_of(code[rising], above_target, blank_high, blank_low);
+                expected = step(code[rising], above_target, blank_high, blank_low);
                 if ((below && blank_low) || (above && blank_high))
                     blanked++;
             end
             check($sformatf("phase %0d word %0d, expected %0d", rising,
                             word[4*rising +: 4], expected),
                   word[4*rising +: 4] == expected);
-            code[rising] = step(rising, above_target, blank_high, blank_low);
+            code[rising] = step(code[rising], above_target, blank_high, blank_low);
             checked++;
-            for (int p = 0; p < 4; p++)
-                for (int q = 0; q < 4; q++)
-                    check("phase codes within one step", int'(code[p]) <= int'(code[q]) + 1);
         end
 
         for (int i = BLANK_CYCLES - 1; i > 0; i--) begin

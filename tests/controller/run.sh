@@ -7,7 +7,8 @@ set -u
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 build=${CONTROLLER_TEST_BUILD:-$root/build/controller_test}
 tests=$root/tests/controller
-rtl=("$root/rtl/dcm_clock_gate.sv" "$root/rtl/dcm_word_select.sv" "$root/rtl/dcm_controller.sv")
+rtl=("$root/rtl/dcm_clock_gate.sv" "$root/rtl/dcm_word_select.sv" "$root/rtl/dcm_late_select.sv"
+     "$root/rtl/dcm_controller.sv")
 defines=()
 
 fail_to_run() {

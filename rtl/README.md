@@ -15,15 +15,21 @@ applied word only. For four cycles after an override ends, the opposite override
 blanked, and no code steps against the override (down after full scale, up after zero), so the
 codes do not unlearn the charge that the override has just committed.
 
+Note that nothing holds the four codes together, and they drift apart until two phases or one
+carry the load (section 9). Codes held within one step of each other were tried and not kept
+(`doc/failures.rst`, 4.7 to 4.9).
+
 The sources are listed below.
 
 | File | Contents |
 |---|---|
 | `dcm_controller.sv` | the controller |
 | `dcm_word_select.sv` | one phase's word from the decisions (kit cells under `DCM_SKY130_CELLS`) |
+| `dcm_late_select.sv` | late select of a prepared value, and a fanout buffer (kit cells) |
 | `dcm_clock_gate.sv` | latch clock gate (kit's `dlclkp` under `DCM_SKY130_CELLS`) |
 | `dcm_controller_cosim.sv` | d_cosim wrapper, writes `controller.vcd` |
 | `dcm_controller_synth.tcl`, `dcm_controller.sdc` | synthesis script and timing constraints |
+| `dcm_controller_sta.tcl` | OpenSTA setup and hold slack with a 5% derate |
 | `rtl.mk` | make targets `rtl`, `synth`, `controller-test`, `controller-test-gate`, `controller-power` |
 
 ## 2. Ports
@@ -34,7 +40,7 @@ The ports of `dcm_controller` are listed below. All are single-ended logic at th
 |---|---|---|
 | clk | in | 200 MHz master clock |
 | en | in | enable, asynchronous |
-| above_target, above_lower, above_upper | in | 1 when VOUT is above 0.700, 0.675 or 0.725 V, valid 1.5 ns after the falling edge of clk until after the next falling edge |
+| above_target, above_lower, above_upper | in | 1 when VOUT is above 0.700, 0.675 or 0.725 V, valid at most 1.68 ns after the falling edge of clk until at least 0.5 ns after the next falling edge |
 | phase_clk[3:0] | out | 50 MHz, 50% duty, from flops; phase p rises 5 ns after phase p-1 |
 | word[15:0] | out | word[4p+3:4p] is latched by phase p at its rising edge; bit 4p+j enables the cell of weight 2^j |
 | trim_target[4:0], trim_lower[4:0], trim_upper[4:0] | out | offset binary, 16 in reset |
@@ -45,55 +51,67 @@ The ports of `dcm_controller` are listed below. All are single-ended logic at th
 ## 3. Timing
 
 Phases switch on rising edges of clk and the comparators decide on falling edges. Everything
-that a word depends on changes at a falling edge, or with the decisions 1.5 ns after it, and
-never at a rising edge, so a phase latch never sees its word move while it closes. The
-decision-to-word path therefore has 1 ns.
+that a word depends on changes at a falling edge, or with the decisions after it, and never at a
+rising edge. Each phase clock passes `dcm_clock_delay` in the core, so the phase latch closes 1.33
+to 2.09 ns after the controller's phase clock rises (clock_delay bench on the extracted phase,
+fast and slow). The
+decision-to-word path therefore has half a cycle plus that delay. The code registers sample
+the target decision at the falling edge after their phase rises. The comparator changes it only
+after that edge, so the register takes the same decision that the phase latched.
 
 The sequence from enable is given below in rising edges of clk.
 
 | Event | Edge |
 |---|---|
 | EN rises | 0 |
+| ready may rise once the run flop releases (two-flop synchroniser, falling edge) | 2 |
 | reset released (two-flop synchroniser, one history stage) | 3 |
-| cal rises, phase 0 rises for the first time, trial bit 4 set | 4 |
-| trim bit k read, bit k-1 set | 6, 8, 10, 12 |
-| bit 0 read, cal falls | 14 |
-| ready rises, clamp enables follow | 15 |
-| first word from a live decision latched | 16 |
+| cal rises, phase 0 rises for the first time | 4 |
+| trim bit k read at falling edges 2, 4, 6, 8 and 10 of the search | 6 to 14 |
+| cal falls | 15 |
+| ready rises, clamp enables follow | 16 |
+| first word from a live decision latched | 17 |
 
 ## 4. Reset
 
-There is no reset pin. A four-stage history of the synchronised EN is the synchronous reset
-when all four stages are set, so the design leaves X within seven rising edges of clk with EN
-low, and an EN dip of less than four cycles parks the phases without resetting them. In reset
-the codes and words are 0, the trims 16, cal, ready and the clamp enables 0 and the phase clocks
-low.
+There is no reset pin. EN low clears `ready` and `cal` at once through the run flop's
+asynchronous clear, with no clock, and `ready` gates both clamp enables, which also take the raw
+EN pin. The run flop releases on a falling edge, half a cycle clear of the rising edges that it
+frees. A four-stage history of the synchronised EN is the synchronous reset of the rest when all
+four stages are set. With CLK running, EN must stay low for at least eight cycles of CLK (40 ns)
+after power-up for every output to be known, and an EN dip of less than four cycles parks the
+phases without resetting them. In reset the codes and words are 0, the trims 16, cal, ready and
+the clamp enables 0 and the phase clocks low.
 
-When EN falls during modulation the clamp enables drop at once, from the raw pin. The words are
-forced to 0 at the next falling edge after the synchroniser, so each phase latches 0 at its own
-next turn, and reset follows after all four phases have done so (seven cycles from EN). No flop
-that drives the power stage is cleared asynchronously.
+When EN falls during modulation the clamp enables drop at once. The words are forced to 0 at the
+next falling edge, so each phase latches 0 at its own next turn, and reset follows after all four
+phases have done so. No flop that drives the power stage is cleared asynchronously. After a short
+dip, ready returns without a new calibration, and a dip that cuts a calibration short lets the
+search resume where it stood.
 
 ## 5. Calibration
 
-All three trims are searched in parallel, two cycles a bit. A trial bit is set at a rising edge
-and read at the rising edge two cycles later, which carries the second falling-edge decision
-after the trim changed. A decision of 1 clears the bit. With the comparator convention (a higher
-code makes 1 more likely, code 15.5 would be null) the search ends on the highest code that
-still decides 0, so each threshold ends between 0 and 1 LSB above its reference.
+All three trims are searched in parallel, two cycles a bit, on falling edges. A trial bit is set
+at a falling edge, and the decision taken at the next falling edge, a whole cycle after the trims
+moved, is read at the falling edge after that. The decision taken as the trims move is never read.
+The first read comes 7.5 ns after the inputs were shorted. A decision of 1 clears the bit. With the
+comparator convention (a higher code makes 1 more likely, code 15.5 would be null) the search
+ends on the highest code that still decides 0, so each threshold ends between 0 and 1 LSB above
+its reference.
 
 ## 6. Overrides and blanking
 
 After a low-threshold override ends, the zero override and the clamp's sink branch are blanked
 for four rising edges. After a high-threshold override ends, the full-scale override and the
-source branch are blanked the same way. Blanking state is cleared while ready is low, so the
-decisions taken with shorted inputs never act.
+source branch are blanked the same way. Both blank flags are flops of their own, because they
+select the word half a cycle later. Blanking state is cleared while ready is low, so the decisions
+taken with shorted inputs never act.
 
 ## 7. Clock gating and power
 
-The per-phase codes, the trims and calibration state, the EN history and the blanking state sit
-behind seven latch clock gates. Only the synchroniser, the phase clocks and the target sample
-(seven flops) run on every edge.
+The per-phase codes, the trims and the search, the EN history and the blanking state sit behind
+seven latch clock gates. Only the synchroniser, the run flops and the phase clocks run on every
+edge.
 
 The power below is OpenSTA's, over 200 ns after settling in the plant test, with a gate-level
 replay of the run's inputs into the synthesized netlist (`make -f rtl/rtl.mk controller-power`).
@@ -101,8 +119,8 @@ It is an estimate, because ngspice does not simulate the controller's supply cur
 
 | Activity | Liberty view | Power |
 |---|---|---|
-| tt, 10 mA | tt_025C_1v80 | 0.289 mW |
-| tt, no load (codes near 0) | tt_025C_1v80 | 0.196 mW |
+| tt, 10 mA | tt_025C_1v80 | 0.305 mW |
+| tt, no load (codes near 0) | tt_025C_1v80 | 0.212 mW |
 
 ## 8. Co-simulation
 
@@ -129,52 +147,54 @@ hand-run check of the wiring at tt.
 ## 9. Verification
 
 `tests/controller/run.sh` (make target `controller-test`) runs the tests below and prints
-`failures` and `unknown_outputs`. With `--gate` it runs them on the synthesized netlist with the
-kit's cell models. Both pass with 0 failures and 0 unknown outputs.
+`failures` and `unknown_outputs`, then OpenSTA's setup and hold slack of the synthesized netlist
+at ss_n40C_1v76 (`setup_slack_slow_ns`, `hold_slack_slow_ns`). With `--gate` it runs the tests on
+the synthesized netlist with the kit's cell models. Both pass with 0 failures and 0 unknown
+outputs.
 
 | Test | Checks |
 |---|---|
-| plant_test | charge-balance plant at three corners and 1, 5, 10 mA: no threshold decision in 200 ns after settling, ripple and median printed |
-| calibration_test | six sets of offsets with the trims reaching the comparators 3 ns late: exact codes, saturation, 10 cycles, ready one cycle after cal |
-| park_test | EN dropped at eight points of the rotation: every phase latches 0 at its turn, no word change within 0.5 ns of its phase's rising edge, no series state cut short, reset state; a 7 ns EN dip parks without a reset |
-| override_test | 4000 cycles of random decisions against a reference of words, overrides, blanking, clamp enables, and no action on decisions from shorted inputs |
-| reset_test | power-up from X with EN low and X decisions: every output known after 10 cycles and after it, then calibration and ready |
+| plant_test | charge-balance plant at three corners and 1, 5, 10 mA: no threshold decision in 200 ns after settling, ripple, median and the spread of the four codes printed |
+| calibration_test | six sets of offsets with the trims reaching the comparators 3 ns late: exact codes, saturation, 11 cycles, ready one cycle after cal, trims moving on falling edges only |
+| park_test | EN dropped at eight points of the rotation: ready and cal cleared within 0.5 ns, every phase latches 0 at its turn, no word change within 0.5 ns of its phase's rising edge, no series state cut short, reset state; a 7 ns EN dip parks without a reset and without a new calibration |
+| override_test | 4000 cycles of random decisions against a reference of codes, words, overrides, blanking and clamp enables, and no action on decisions from shorted inputs |
+| reset_test | power-up from X with EN high and the clock stopped: EN low clears cal, ready and the clamp enables with no clock; every output known after eight cycles with EN low and after it, then calibration and ready |
 
 The plant is the seed of the real-number model. Each phase moves q times its latched code in
 each half, spread with a 2 ns time constant, with q = Cu (VIN - 2 VOUT) of 3.6, 2.5 and 5.4 pC
 at 0.7 V at tt, slow and fast, into 4 nF with a constant load. Ideal comparators with a 1.25 mV
-trim LSB sample VOUT at each falling edge. Its results at RTL are given below.
+trim LSB sample VOUT at each falling edge. Its results at RTL are given below. The code spread
+is the largest difference between the four codes from the first modulating cycle on.
 
-| Corner | Load | Ripple (1-99%) | Median - 0.700 V | Threshold decisions |
-|---|---|---|---|---|
-| tt | 1 mA | 2.6 mV | +0.7 mV | 0 |
-| tt | 5 mA | 10.3 mV | +1.5 mV | 0 |
-| tt | 10 mA | 13.0 mV | +3.1 mV | 0 |
-| slow | 1 mA | 2.0 mV | +0.4 mV | 0 |
-| slow | 5 mA | 9.6 mV | +1.6 mV | 0 |
-| slow | 10 mA | 8.9 mV | -1.4 mV | 0 |
-| fast | 1 mA | 3.5 mV | +0.7 mV | 0 |
-| fast | 5 mA | 10.8 mV | +1.5 mV | 0 |
-| fast | 10 mA | 15.9 mV | +2.7 mV | 0 |
-
-Note that the per-phase codes do not stay together. The dither settles into a pattern locked to
-the rotation, in which alternate phases carry the charge (at tt and 10 mA the codes end at 13,
-0, 14 and 0, and at slow two phases sit at 15). The plant still regulates, but the charge
-packets arrive at 100 MHz rather than 200 MHz, and at slow the saturated phases leave less
-headroom than the architecture assumed.
+| Corner | Load | Ripple (1-99%) | Median - 0.700 V | Threshold decisions | Code spread |
+|---|---|---|---|---|---|
+| tt | 1 mA | 2.6 mV | +0.8 mV | 0 | 3 |
+| tt | 5 mA | 10.5 mV | +1.6 mV | 0 | 8 |
+| tt | 10 mA | 14.8 mV | +3.2 mV | 0 | 15 |
+| slow | 1 mA | 1.8 mV | +0.6 mV | 0 | 4 |
+| slow | 5 mA | 11.8 mV | +1.8 mV | 0 | 12 |
+| slow | 10 mA | 9.1 mV | -1.7 mV | 0 | 15 |
+| fast | 1 mA | 3.6 mV | +0.9 mV | 0 | 2 |
+| fast | 5 mA | 11.2 mV | +1.6 mV | 0 | 9 |
+| fast | 10 mA | 13.4 mV | +3.0 mV | 0 | 15 |
 
 ## 10. Synthesis and timing
 
 `make -f rtl/rtl.mk synth` maps the design with yosys (read_slang) to sky130_fd_sc_hd at
-tt_025C_1v80, keeping out the isolation, probe and delay cells. The netlist has 332 cells
-(55 flops, 7 clock gates), 2785 um2 of cell area.
+tt_025C_1v80, keeping out the isolation, probe and delay cells, and names each flop after its
+output so that the SDC can reach the code registers. The netlist has 398 cells, 4 of them kit
+buffers placed by hand on the blank flags and the step outcomes.
 
-The worst setup slack of the unplaced netlist against `dcm_controller.sdc` is given below. The
-critical path is always a decision to a word output. OpenROAD's resizer without placement moved
-the slow figure only to -0.41 ns, because each decision port drives up to 22 pins.
+The SDC takes the comparators' measured decision delay and slew as the input delay and credits
+each word with the measured earliest close of its phase latch behind `dcm_clock_delay`. A
+phase's own code to its word is a four-cycle path (it is read three and a half cycles after it is
+written), and the reset history a two-cycle one (it holds for at least four cycles). The slack of
+the unplaced netlist with a 5% derate (`rtl/dcm_controller_sta.tcl`) is given below.
 
 | Liberty view | Setup slack | Hold slack |
 |---|---|---|
-| tt_025C_1v80 | +0.09 ns | +0.21 ns |
-| ss_n40C_1v76 | -0.45 ns | +0.40 ns |
-| ff_100C_1v95 | +0.40 ns | +0.10 ns |
+| tt_025C_1v80 | +0.96 ns | +0.20 ns |
+| ss_n40C_1v76 | +0.53 ns | +0.38 ns |
+| ff_100C_1v95 | +1.23 ns | +0.09 ns |
+
+The worst setup path at ss_n40C_1v76 is a decision to a word, through a mux select and an a31o.
