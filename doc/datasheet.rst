@@ -78,6 +78,11 @@ The IP is specified over the conditions below, and signed off at the three corne
      - 1 to 10 mA, steps with 10 ns edges
    * - Output decoupling
      - 2 nF of nfet_01v8 gate capacitance outside, 2 nF inside
+   * - EN low after power-up
+     - at least eight cycles of CLK (40 ns), with CLK running, before EN rises
+   * - CLK before EN
+     - running, or standing high, for 2 us before EN rises, because the comparators' trim
+       reference settles in about 1 us after a reset that follows a long evaluation
 
 .. list-table::
    :header-rows: 1
@@ -133,17 +138,55 @@ below.
      - flying MIM capacitor and switches S1 to S4, sized to 12 ohm at full code and slow
      - 4
    * - dcm_comparator
-     - PMOS-input pair on a static tail, dynamic latch, SR latch, 5-bit trim, 20 pF reference cap
-     - 69
+     - PMOS-input pair on a static tail, dynamic latch, SR latch and output buffer, 5-bit trim,
+       20 pF reference cap
+     - 73
    * - dcm_bias
-     - constant-gm beta multiplier on res_high_po with start-up, four 10 uA sinks
-     - 11
+     - constant-gm beta multiplier on res_high_po with start-up, three 10 uA sinks, and the
+       clamp's reference mixed with a current that falls with temperature
+     - 16
    * - dcm_clamp
      - 8 mA source and sink mirrored from the bias, gated by EN, READY and blanking
      - 31
    * - dcm_clock_buffer
      - CLK buffer, comparator clock (inverted) and controller clock
      - 8
+   * - dcm_clock_delay
+     - long-channel delay of each phase clock, so the word latch closes after the word settles
+     - 8
 
-The whole circuit holds 953 MOSFETs. The controller is SystemVerilog under ``rtl/`` (see
+The whole circuit holds 1,002 MOSFETs (four phases, three comparators, four clock delays, the
+clamp, the bias, the clock buffer and a READY buffer of 4). The controller is SystemVerilog under ``rtl/`` (see
 ``rtl/README.md``) and runs in ngspice through d_cosim.
+
+6. Layout
+---------
+
+One phase is drawn by ``layout/dcm_phase.tcl`` in Magic from the kit's device generators and
+extracted by ``layout/extract_phase.tcl`` with Magic's parallel-device merge, capacitance only.
+The extracted phase replaces the schematic in all four instances of every whole-circuit bench.
+Its main figures are given below (``signoff run signoff/dcm_phase.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Size
+     - about 790 x 312 um (246,724 um2)
+   * - MIM array
+     - 16 x 8 units of 25.7 um at 28.9 x 27.4 um pitch, 8 dummies, each binary group
+       common-centroid, over the phase's 0.5 nF of nfet decap
+   * - Devices after merging
+     - 173 MOSFETs and 128 MIM units (1,446 instances before merging)
+   * - Extracted wiring capacitance
+     - 21.4 pF
+   * - Checks
+     - Magic's full DRC, the kit's KLayout deck and LVS with netgen are clean
+
+The bottom plates carry about 110 fF a unit (8% of the unit, against the 2% that the schematic
+assumed), which costs the phase about six points of efficiency against its schematic.
+
+.. image:: dcm_phase_layout.png
+   :alt: the drawn phase
+

@@ -176,20 +176,26 @@ def overrides(time, clock, above_lower, above_upper, start, stop, threshold):
     return int(np.count_nonzero(lower | upper))
 
 
+def running_medians(time, value, start, stop, window):
+    """Grid start, window ends (grid indices, every master cycle) and the median of each window."""
+    grid, samples = resample(time, value, start, stop)
+    width = int(round(window / STEP))
+    hop = int(round(MASTER / STEP))
+    ends = np.arange(width, len(samples) + 1, hop)
+    if len(ends) == 0:
+        raise MeasureError(f"the run is shorter than one {window * 1e9:g} ns median window after "
+                           f"{start * 1e9:.1f} ns")
+    return grid[0], ends, np.array([np.median(samples[end - width:end]) for end in ends])
+
+
 def settle_time(time, value, enable, ready_time, stop):
     """Time from enable after which calibration is done and every 100 ns median is within the band.
 
     The median at time t is that of the window ending at t. The run must go on for one more
     window after the settling point, or the figure is not shown.
     """
-    grid, samples = resample(time, value, enable, stop)
-    width = int(round(SETTLE_WINDOW / STEP))
-    hop = int(round(MASTER / STEP))
-    ends = np.arange(width, len(samples) + 1, hop)
-    if len(ends) == 0:
-        raise MeasureError("the run is shorter than one median window after enable")
-    medians = np.array([np.median(samples[end - width:end]) for end in ends])
-    times = grid[0] + ends * STEP
+    first_time, ends, medians = running_medians(time, value, enable, stop, SETTLE_WINDOW)
+    times = first_time + ends * STEP
     bad = np.nonzero(np.abs(medians - TARGET) > SETTLE_BAND)[0]
     first = 0 if len(bad) == 0 else bad[-1] + 1
     if first >= len(ends):
@@ -205,13 +211,7 @@ def recovery_time(time, value, step, stop):
 
     The median at time t is that of the phase period ending at t.
     """
-    grid, samples = resample(time, value, step, stop)
-    width = int(round(RECOVERY_WINDOW / STEP))
-    hop = int(round(MASTER / STEP))
-    ends = np.arange(width, len(samples) + 1, hop)
-    if len(ends) == 0:
-        raise MeasureError("the window after the step is shorter than one median window")
-    medians = np.array([np.median(samples[end - width:end]) for end in ends])
+    _, ends, medians = running_medians(time, value, step, stop, RECOVERY_WINDOW)
     bad = np.nonzero(np.abs(medians - TARGET) > SETTLE_BAND)[0]
     if len(bad) and bad[-1] == len(ends) - 1:
         raise NotShown(f"the output is not back within {SETTLE_BAND * 1e3:g} mV before "
