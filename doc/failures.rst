@@ -268,3 +268,12 @@ run), its cause and its fix.
    top plates about 70 fF. No fix in this revision. The phase row (at least 50%) holds with 65.3%
    at slow.
 
+5.7 Drawn phase costs power and loop margin
+   With the extracted phase in all four instances, the no-load input power at tt rose from
+   0.986 mW on the schematic to 1.535 mW, the 10 mA band at tt from 20.6 to 39.4 mV with one
+   override cycle, and the efficiency at 10 mA fell to 55.4 to 58.0% (CI run of
+   bd96089). Causes: the two non-overlap lines, the latch gate pair and the cell gating lines of
+   each phase run the 790 um transistor row, about 0.6 pF a phase switched at 50 MHz where the
+   schematic assumed 0.1 pF, and the bottom plates of 5.6. Not fixed yet: folding the transistor
+   row under the array would shorten these lines by about half.
+

@@ -284,7 +284,7 @@ def test_charge_of_a_pulse_either_sign(sign):
 # ------------------------------------------------------------------------------
 # Phase codes from the controller's dump
 # ------------------------------------------------------------------------------
-# tests/cases/phase_codes.vcd: codes 5 5 6 5 from 100 ns, phase 0 to 6 at
+# tests/cases/phase_codes.vcd.txt (a dump in VCD format): codes 5 5 6 5 from 100 ns, phase 0 to 6 at
 # 150 ns, phase 1 to 7 at 200 ns (spread 2), phase 2 to 4 at 300 ns (spread 3,
 # against 7), phase 2 to 5 at 350 ns, phase 1 to 6 at 400 ns.
 
@@ -292,7 +292,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_phase_codes_read_from_their_own_scopes():
-    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd.txt")
     assert list(codes[0][0] * 1e9) == pytest.approx([0, 10, 100, 150])
     assert codes[0][1] == [None, 0, 5, 6]
     assert codes[2][1][-2:] == [4, 5]
@@ -307,18 +307,18 @@ def test_phase_codes_read_from_their_own_scopes():
     (410 * NS, 500 * NS, 1),
 ])
 def test_code_spread_over_windows(start, stop, spread):
-    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd.txt")
     assert measure.code_spread(codes, start, stop) == spread
 
 
 def test_code_spread_with_unknown_code_fails():
-    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd.txt")
     with pytest.raises(measure.MeasureError, match="no known code"):
         measure.code_spread(codes, 5 * NS, 50 * NS)
 
 
 def test_missing_phase_in_dump_fails(tmp_path):
-    text = (CASES / "phase_codes.vcd").read_text().replace("$scope begin phase[3] $end", "$scope begin other $end")
+    text = (CASES / "phase_codes.vcd.txt").read_text().replace("$scope begin phase[3] $end", "$scope begin other $end")
     path = tmp_path / "three.vcd"
     path.write_text(text)
     with pytest.raises(measure.MeasureError, match="four registers"):
@@ -327,7 +327,7 @@ def test_missing_phase_in_dump_fails(tmp_path):
 
 def test_garbled_dump_fails(tmp_path):
     path = tmp_path / "garbled.vcd"
-    path.write_text((CASES / "phase_codes.vcd").read_text().replace("$enddefinitions $end", ""))
+    path.write_text((CASES / "phase_codes.vcd.txt").read_text().replace("$enddefinitions $end", ""))
     with pytest.raises(measure.MeasureError, match="garbled"):
         measure.read_phase_codes(path)
 
@@ -346,7 +346,7 @@ def test_window_table_follows_a_growing_band():
     # band 4 mV until 300 ns, 20 mV after, median 700 mV then 702 mV
     vout = np.where(time < 300 * NS, triangle(time, 0.698, 0.702, 20 * NS),
                     triangle(time, 0.692, 0.712, 20 * NS))
-    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd.txt")
     rows = measure.window_table({"time": time, "v_vout": vout}, codes, 100 * NS)
     assert [round(start * 1e9) for start, *_ in rows] == [100, 300]
     assert rows[0][2] == pytest.approx(0.98 * 0.004, rel=5e-3)
@@ -357,6 +357,6 @@ def test_window_table_follows_a_growing_band():
 
 def test_window_table_of_a_short_run_fails():
     time = np.linspace(0, 250 * NS, 25001)
-    codes = measure.read_phase_codes(CASES / "phase_codes.vcd")
+    codes = measure.read_phase_codes(CASES / "phase_codes.vcd.txt")
     with pytest.raises(measure.MeasureError, match="no 200 ns window"):
         measure.window_table({"time": time, "v_vout": np.full_like(time, 0.7)}, codes, 100 * NS)

@@ -12,7 +12,8 @@ Every phase keeps its own 4-bit code, which steps by one at its turn on the deci
 target comparator, so charge reaches the output in small packets of one capacitor unit. Two
 window comparators override the code to full scale or zero outside 0.675 to 0.725 V and fire a
 push-pull shunt clamp. At enable, the controller trims the offset of each comparator by a 5-bit
-binary search.
+binary search. One phase is drawn in Magic, and its extracted netlist stands in all four phases
+of every whole-circuit bench.
 
 ## 1. Block Diagram
 
@@ -20,121 +21,143 @@ The analog blocks are hand-written SPICE under `ip/`, and the controller is Syst
 `rtl/`, run inside ngspice through d_cosim (Icarus).
 
 ```
- VIN ─┬──────────────────────────────────────────────────────────────────────┐
-      │                                                                      │
- CLK ─► dcm_clock_buffer ─┬─ clk_ctrl ─► dcm_controller ─ phase_clk[3:0] ─► dcm_phase x4 ─┬─ VOUT
-                          │                 ▲    │     └─ word[15:0] ───►  (cells, NOG,   │
-                          └─ clk_cmp ─┐     │    └─ trim, cal              latch, drivers)│
- VREF, VREFL, VREFH ──► dcm_comparator x3 ─┴─ decisions ─► dcm_clamp ◄── enables ────────┤
-                              ▲                                                          │
- VOUT ────────────────────────┘          dcm_bias ─► comparator trims, clamp mirror      │
+ VIN ─┬───────────────────────────────────────────────────────────────────────────────┐
+      │                                                                               │
+ CLK ─► dcm_clock_buffer ─┬─ clk_ctrl ─► dcm_controller ─ phase_clk[3:0] ─► dcm_clock_delay x4 ─► dcm_phase x4 ─┬─ VOUT
+                          │                 ▲    │     └─ word[15:0] ─────────────────────────►  (cells, NOG,   │
+                          └─ clk_cmp ─┐     │    └─ trim, cal                                    latch, drivers)│
+ VREF, VREFL, VREFH ──► dcm_comparator x3 ─┴─ decisions ─► dcm_clamp ◄── enables ─────────────────────────────┤
+                              ▲                                                                                │
+ VOUT ────────────────────────┘          dcm_bias ─► comparator trims, clamp mirror                            │
 ```
 
 ## 2. Results
 
-The table below gives the figures of the whole circuit on transistors (schematic, with junction
-areas and estimated wire loads). Each figure names the run that made it. The limits are the
-specification's. Rows that are not yet met are listed in `signoff/pending`.
+The table below gives the figures of the whole circuit on transistors. The phase is the
+extracted layout in all four instances (`signoff/dcm_phase.toml`, SIGNOFF PASS), and every other
+block is its schematic with junction areas and estimated wire loads. The limits are the
+specification's, and the project's own rows are marked. Rows that are not met are listed in
+`signoff/pending`.
 
-The figures come from the CI run of commit 1a30c19 (`bash .ci/run` on a clean clone, 2026-12-20,
-`signoff run signoff/regulator.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic
-of every block (no layout is drawn yet), with the controller as RTL in d_cosim. The offset rows
+All figures come from the CI run of commit bd96089 (`bash .ci/run` on a clean clone, 2026-12-20,
+`signoff run signoff/regulator.toml`, verdict SIGNOFF FAIL before the four rows marked "missed"
+below were added to the pending list). The controller runs as RTL in d_cosim. The offset rows
 give the range of 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
-| median_1ma | -10 to 10 | 4.65 | 0.68 | 1.19 | mV |
-| median_10ma | -10 to 10 | -0.28 | -1.36 | -0.74 | mV |
-| ripple_10ma | at most 40 | 7.6 | 9.7 | 19.8 | mV |
-| efficiency_10ma | at least 50 | 65.6 | 63.4 | 60.8 | % |
-| undershoot | at most 80 | 37.9 | 32.4 | 38.2 | mV |
-| overshoot | at most 90 | 32.7 | 34.4 | 40.0 | mV |
-| loop_stability (overrides) | 0 | 0 | 0 | 0 | cycles |
-| ripple_10ma_stretch | at most 20 (tt) | | 9.7 | | mV |
-| efficiency_10ma_stretch | at least 60 (tt) | | 63.4 | | % |
-| function (5 mA) | -10 to 10 | 0.90 | -2.72 | 2.00 | mV |
-| noload_power | at most 1.0 (tt) | | 0.938 | | mW |
-| startup | at most 1000 | 340 | 320 | 275 | ns |
+| median_1ma | -10 to 10 | 3.11 | 3.97 | 0.77 | mV |
+| median_10ma | -10 to 10 | -1.23 | -4.41 | -1.06 | mV |
+| ripple_10ma | at most 40 | 23.2 | 39.4 | 38.9 | mV |
+| efficiency_10ma | at least 50 | 58.0 | 57.2 | 55.4 | % |
+| undershoot | at most 80 | 31.0 | 33.9 | 54.0 | mV |
+| overshoot | at most 90 | 36.0 | 43.7 | 40.0 | mV |
+| loop_stability (missed) | 0 | 0 | 1 | 0 | cycles |
+| ripple_10ma_stretch | at most 20 (tt) | | 39.4 | | mV |
+| efficiency_10ma_stretch | at least 60 (tt) | | 57.2 | | % |
+| function (5 mA) | -10 to 10 | -5.35 | -3.28 | 4.55 | mV |
+| noload_power (missed) | at most 1.0 (tt) | | 1.535 | | mW |
+| startup | at most 1000 | 350 | 185 | 425 | ns |
 | bias_startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | |
-| offset_target | -2 to 2 | -0.95 to 1.05 | -0.91 to 0.85 | -1.15 to 1.86 | mV |
-| offset_lower | -2 to 2 | -0.96 to 0.80 | -0.43 to 1.08 | -0.89 to 1.86 | mV |
-| offset_upper | -2 to 2 | -0.97 to 1.03 | -0.92 to 0.83 | -1.64 to 1.36 | mV |
+| offset_target, lower, upper | -2 to 2 | -0.79 to 1.18 over the three comparators and corners | | | mV |
 | logic_bench, logic_reset | 0 | | 0, 0 | | |
-| clamp_off_en_low (own row) | at most 1 | 0.0000003 | 0.0000065 | 0.0098 | uA |
-| clamp_source, clamp_sink (own rows) | 6 to 10 | 7.2, 9.4 | 7.9, 9.6 | 8.0, 9.6 | mA |
+| phase_efficiency (dcm_phase) | at least 50 | 65.3 | 66.9 | 65.8 | % |
+| clamp_before_ready (own) | at most 0.1 | 0.044 | 0.018 | 0.028 | pC |
+| clamp_sink_after_ready (own) | at most 0.1 | 0.00000000002 | 0.000000015 | 0.0000005 | pC |
+| band_1ma (own) | at most 40 | 14.3 | 10.2 | 6.9 | mV |
+| band_5ma (own, missed) | at most 40 | 36.0 | 30.2 | 53.0 | mV |
+| code_spread_regulate (own, pending) | at most 1 | 3 | 4 | 3 | steps |
+| code_spread_5ma (own, pending) | at most 1 | 4 | 4 | 1 | steps |
+| settled_before_1ma (own) | at least 0 | 122 | 57 | 67 | ns |
+| settled_before_10ma (own, missed) | at least 0 | -15 | -125 | -90 | ns |
+| latch_close_earliest, latest (own) | 1.33 to 2.2 | 2.09 | 1.61 | 1.33 | ns |
+| controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.53, 0.38 | | ns |
+| clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.8 | 7.8, 7.6 | 6.7, 6.7 | mA |
+| clamp at 1.71/1.89 V and -40/85 C (own) | 6 to 10 | 6.18 to 9.81 mA source, 6.27 to 9.43 mA sink over the three corners | | | mA |
 
-The offsets before calibration are reported only: their worst 3-sigma spread is 16.0 mV (target),
-12.5 mV (lower) and 15.9 mV (upper). The controller's share of the input power is OpenSTA's estimate
-from the run's own activity (0.20 mW at no load, 0.32 mW at 10 mA and tt), because the controller
-is RTL and its supply current is not simulated.
+The regulate bench prints the recovery to within 10 mV (20 ns medians) of each event: 5, 70 and
+60 ns after READY (slow, tt, fast), and 165, 275 and 240 ns after the 1 to 10 mA step. The
+recovery after the 10 to 1 mA step does not fit the 100 ns left in the run at any corner, and is
+printed as failed. The offsets before calibration are reported only: their worst 3-sigma spread is
+16.9 mV (target), 20.1 mV (lower) and 17.7 mV (upper). The controller's share of the input power
+is OpenSTA's estimate from the run's own activity (0.21 mW at no load, 0.36 mW at 10 mA and tt),
+because the controller is RTL and its supply current is not simulated.
+
+The drawn phase costs the whole circuit power and loop margin against its schematic. At tt on the
+schematic phase (a run of the same benches before the layout key was set) the 10 mA band was
+20.6 mV and the no-load power 0.986 mW, with the controller of that run. The long clock lines of
+the drawn phase are the cause (`doc/failures.rst`, 5.6 and 5.7).
 
 The rows of the stock flow (violations and slacks) and the model's agreement with the transistors
 are not measured yet, and stand in `signoff/pending` with the parts that are not built.
 
 The regulate bench at each corner is plotted below (`scripts/plot_regulate.py` made it from the
-same run): 1 mA, a step to 10 mA at 350 ns and back to 1 mA at 750 ns. The dotted lines are the
-target and the window thresholds.
+same run): 1 mA, a step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the
+target and the window thresholds. The drawn phase is shown after it.
 
 ![regulate bench](doc/regulate.png)
+
+![drawn phase](doc/dcm_phase_layout.png)
 
 ## 3. Departures From the Plan
 
 The design follows the plan in its blocks, ports and timing, with the departures below. The reasons
 are given in `doc/failures.rst`.
 
-- The comparators are not StrongARM stacks. A PMOS-input StrongARM needs one PMOS threshold (0.95
-  to 1.1 V at the slow corner) between its tail and the 0.7 V inputs, and VIN leaves only 1.01 V.
-  Each comparator is a PMOS input pair on a static 50 uA tail followed by an NMOS-input dynamic
-  latch and an SR latch.
-- For four cycles after an override ends, no code steps against it. Without this the codes stepped
-  down while an override's charge held VOUT above target, and the overrides went on carrying half
-  of the load.
+- The comparators are not StrongARM stacks. A PMOS-input StrongARM of the same input area and
+  trim decides in 1.38 ns from its clock at slow, but its trim steps run backwards and it draws
+  about 62 uW more a comparator at tt (`benches/blocks/strongarm_speed.sp`). Each comparator is a
+  PMOS input pair on a static 50 uA tail, an NMOS-input dynamic latch, an SR latch and an output
+  buffer.
+- The phase codes are independent and drift apart, as in the first cut. Codes held within one
+  step of each other were built and tried, and not kept (`doc/failures.rst`, 4.7 to 4.9 and 4.13).
+- For four cycles after an override ends, no code steps against it.
+- Each phase clock passes `dcm_clock_delay`, so that the word latch closes 1.33 to 2.09 ns after
+  the controller's phase clock and the decision-to-word path closes at the slow Liberty.
+- The calibration reads each trial bit on a falling edge, a whole cycle after the trims moved, and
+  takes eleven cycles.
 - The d_cosim wrapper of the controller has two output ports of at most 32 bits, because ngspice's
   Icarus interface hangs on a wider one.
 
-The block budgets below are not met yet. None of them is a row of the specification.
+The block budgets below are not met. None of them is a row of the specification.
 
-| Budget | Plan | Measured (block bench, schematic) |
+| Budget | Plan | Measured |
 |---|---|---|
-| comparator decision after its clock edge, slow | 1.5 ns | 1.58 to 1.68 ns with 2 mV overdrive |
-| comparator trim step | 1.0 to 1.5 mV | 0.99 (slow), 1.17 (tt), 1.51 to 2.1 mV (fast) |
-| pre-calibration offset sigma | 4 mV | 4.3 to 7 mV |
-| clamp charge a cycle | 40 pC | 35 to 41 pC source, 47 to 50 pC sink |
-| phase clocks and latches at no load | 0.06 mW | 0.15 mW (four phases at code 0) |
-| controller setup slack, unplaced netlist, ss Liberty | 0 ns | -0.45 ns on the decision-to-word path |
-
-At 5 mA the loop rings with a period of about 100 ns. In the steady run at the fast corner the
-output spans about 665 to 717 mV, so the median meets its row but the band at mid-load is wider
-than at 10 mA. No row of the specification bounds the band at 5 mA.
+| comparator decision after the CLK falling edge, slow | 1.5 ns | 2.21 ns with 2 mV overdrive and the controller's pins (block bench, schematic) |
+| trim range at fast | 4 sigma | 3.98 sigma (step 1.45 mV, pooled sigma 5.63 mV) |
+| clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
+| controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
+| CI's whole work | 200 core-minutes | 303 core-minutes |
 
 ## 4. Run Cost
 
-The whole circuit holds 953 MOSFETs (four phases of 173, three comparators of 69, the clamp of 31,
-the bias of 11, the clock buffer of 8 and the READY buffer of 4). The figures below are ngspice's
-own counts from the same CI run, one thread a run, eight runs at a time on eight cores.
+The whole circuit holds 1,002 MOSFETs, 173 in each extracted phase, and 128 MIM units and 834
+capacitors in each extracted phase. The figures below are ngspice's own counts from the same CI
+run, one thread a run, eight runs at a time on eight cores.
 
 | Bench | Simulated | Time points a us | CPU (s), slow / tt / fast |
 |---|---|---|---|
-| regulate | 0.90 us | 47,000 to 52,000 | 998 / 896 / 909 |
-| startup | 0.80 us | 48,000 to 54,000 | 817 / 734 / 756 |
-| steady, 5 mA | 0.45 us | 46,000 to 51,000 | 497 / 490 / 446 |
-| steady, no load | 0.45 us | 42,000 | 419 (tt) |
+| regulate | 0.90 us | 72,000 to 76,000 | 2065 / 1916 / 1949 |
+| startup | 0.60 us | 75,000 to 81,000 | 1460 / 1343 / 1341 |
+| steady, 5 mA | 0.45 us | 69,000 to 74,000 | 1007 / 957 / 963 |
+| steady, no load | 0.45 us | 57,000 | 805 (tt) |
 
-A time point of the whole circuit costs about 20 ms (21 us a MOSFET), and a simulated
-microsecond about 17 minutes. The whole-circuit benches take 116 core-minutes, and the 30 offset
-runs about 30 more, against 200. The whole CI run (build, tests and sign-off) took 21 minutes of
-wall time on eight cores.
+A time point costs about 30 ms, and a simulated microsecond about 37 minutes. The whole-circuit
+benches take 230 core-minutes, and the whole CI run 303 core-minutes (46 minutes of wall time on
+eight cores), against 200. That does not fit CI's 120 minutes on a machine of two cores. The
+first cut took 17 minutes a simulated microsecond at about 50,000 time points. The drawn phase
+costs about 15% a time point, and the rest of the rise came with the controller and the
+comparator changes.
 
-The first whole-circuit run (the steady bench at tt with ngspice's default solver) took 28 ms a
-time point at 61,000 time points a microsecond, about 28 minutes a simulated microsecond, and
-did not finish. KLU halved the cost of a time point, and the benches let the step grow to 100 ps
-between edges (`doc/failures.rst`, 2.1).
+The first extraction of the phase held 1,446 instances. Magic's merge
+(`layout/extract_phase.tcl`) brings them to 301 (173 MOSFETs and 128 MIM units, which it does not
+merge).
 
 ## 5. Use
 
 The project needs these tools on the PATH: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus
-Verilog 13, Yosys with read_slang, OpenSTA (`sta`), Python 3 with NumPy and pytest, and the
-sign-off command `signoff`. The PDK is read from `$PDK_ROOT/sky130A`. Only the datasheet plot
+Verilog 13, Yosys with read_slang, OpenSTA (`sta`), Magic, netgen, KLayout, Python 3 with NumPy
+and pytest, and the sign-off command `signoff`. The PDK is read from `$PDK_ROOT/sky130A`. Only the datasheet plot
 (`scripts/plot_regulate.py`) needs matplotlib, which CI does not install. `signoff` is the project's
 sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is on the pending list.
@@ -153,6 +176,10 @@ controller's Icarus tests, then runs `signoff run` on every configuration in `si
 make check
 ```
 
+The 1.5 us steady runs at 5 and 10 mA at every corner, with the band of every 200 ns window, are
+run by `make long-runs` (about 270 core-minutes), which writes `doc/long_runs.txt`. Their record of
+the present design is not made yet.
+
 ## 6. Files
 
 The project's files are arranged as shown below.
@@ -160,9 +187,10 @@ The project's files are arranged as shown below.
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, plus `dcm_core` and `dcm_regulator` that join them |
-| `rtl/` | the controller, its d_cosim wrapper, clock gate and synthesis script |
+| `rtl/` | the controller, its d_cosim wrapper, clock gate, synthesis and timing scripts |
+| `layout/` | the Magic scripts that draw and extract the phase, its make file and its picture |
 | `benches/` | ngspice decks of the sign-off benches, and block benches under `blocks/` |
 | `scripts/` | measurement of ripple, median, power and settling, and the controller's power |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | pytest tests of the scripts and the controller's Icarus tests |
-| `doc/` | datasheet, design review and design failures |
+| `signoff/` | the sign-off configurations, their locked limits and the pending list |
+| `tests/` | pytest tests of the scripts, their inputs (`cases/`), the controller's Icarus tests and the planted faults (`faults/`) |
+| `doc/` | datasheet, design review, design failures and crossed corners |
