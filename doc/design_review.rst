@@ -142,8 +142,11 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - The StrongARM departure rested on an argument, and the three static tails cost 0.27 mW of
        the no-load budget.
      - serious
-     - See section 3.
-     - benches/blocks/strongarm_speed.sp at slow, and the offset rows.
+     - A PMOS-input StrongARM of the same input area and trim was built and benched at slow. It
+       decides in 1.38 ns from its clock, but its trim steps run backwards, because the unit
+       sources' capacitance outweighs the trim current, and it draws about 62 uW more a
+       comparator at tt. The present comparator is kept, with an output buffer added.
+     - ``benches/blocks/strongarm_speed.sp`` at slow, and the offset rows.
    * - C4
      - The decision-to-word path missed by 0.45 ns at the slow Liberty, and the comparator took
        1.58 to 1.68 ns against the SDC's 1.5 ns.
@@ -157,8 +160,11 @@ added D1 to D3. The table below gives each finding in the same form as above.
    * - C5
      - The trim step was 1.47 to 2.10 mV at fast, and calibrated offsets reached 1.86 mV.
      - margin
-     - See section 3.
-     - The offset rows at three corners, and the trim step printed by the offset bench.
+     - The trim reference mirrors the bias diode with its own finger width, so its current holds
+       over process: the step is 1.10, 1.24 and 1.45 mV at slow, tt and fast. The range at fast is
+       3.98 sigma of the pooled pre-calibration offset, short of 4, and stands on the pending list.
+     - The offset rows at three corners (calibrated offsets within -0.79 to 1.18 mV), and the trim
+       step printed by the offset bench.
    * - D1
      - Magic writes one device a gate region, so an extracted phase could hold 320 to 1,250
        instances against the schematic's 173.

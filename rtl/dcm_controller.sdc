@@ -55,19 +55,6 @@ set codes [get_cells {phase\[?\].code_sky130_fd_sc_hd__df*}]
 set_multicycle_path -setup 4 -from $codes -to [get_ports {word[*]}]
 set_multicycle_path -hold  3 -from $codes -to [get_ports {word[*]}]
 
-# A phase steps against the codes of the three others. The phase that rose
-# one cycle before wrote its code one cycle ago, the two before it two and
-# three cycles ago, so those paths have two cycles.
-for {set phase 0} {$phase < 4} {incr phase} {
-    set to [get_cells "phase\\\[$phase\\\].code_sky130_fd_sc_hd__df*"]
-    foreach back {1 2} {
-        set other [expr {($phase + $back) % 4}]
-        set from [get_cells "phase\\\[$other\\\].code_sky130_fd_sc_hd__df*"]
-        set_multicycle_path -setup 2 -from $from -to $to
-        set_multicycle_path -hold  1 -from $from -to $to
-    }
-}
-
 # The reset holds for at least four cycles each way, and what it clears on a
 # falling edge holds its value until cal rises after the release.
 set history [get_cells {*disable_history*sky130_fd_sc_hd__df*}]
