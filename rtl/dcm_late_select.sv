@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// dcm_late_select.sv  --  late select between two prepared values
+// dcm_late_select.sv  --  late select and fanout buffer cells
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 

@@ -14,8 +14,7 @@ module dcm_plant #(
     parameter real VREF_UPPER   = 0.725,    // V
     parameter real TRIM_LSB     = 0.00125,  // V
     parameter real TRIM_SETTLE  = 0.5,      // ns
-    parameter real DECIDE_DELAY = 1.5,      // ns after the falling edge
-    parameter real CLOCK_DELAY  = 0.0       // ns, phase clock to latch close and switching
+    parameter real DECIDE_DELAY = 1.5       // ns after the falling edge
 ) (
     input  logic        clk,
     input  logic [3:0]  phase_clk,
@@ -44,14 +43,12 @@ module dcm_plant #(
     // Phases
     // -------------------------------------------------------------------------
     logic [3:0] series_code [4];
-    logic [3:0] phase_late;
     real        half_charge [4];
     real        half_start  [4];
 
     initial begin
         vout    = VOUT_START;
-        applied    = '0;
-        phase_late = '0;
+        applied = '0;
         for (int p = 0; p < 4; p++) begin
             series_code[p] = '0;
             half_charge[p] = 0.0;
@@ -62,15 +59,12 @@ module dcm_plant #(
     // Every half moves the charge of the cells latched at the last rising
     // edge, spread as a settling exponential normalised to the half.
     for (genvar p = 0; p < 4; p++) begin : phase
-        always @(phase_clk[p])
-            phase_late[p] <= #(CLOCK_DELAY) phase_clk[p];
-
-        always @(phase_late[p] or word[4*p +: 4])
-            if (!phase_late[p])
+        always @(phase_clk[p] or word[4*p +: 4])
+            if (!phase_clk[p])
                 applied[4*p +: 4] = word[4*p +: 4];
 
-        always @(phase_late[p]) begin
-            if (phase_late[p])
+        always @(phase_clk[p]) begin
+            if (phase_clk[p])
                 series_code[p] = applied[4*p +: 4];
             half_start[p]  = $realtime;
             half_charge[p] = unit_charge / (vin - 2.0 * VOUT_NOMINAL) * (vin - 2.0 * vout) * series_code[p];

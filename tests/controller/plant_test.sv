@@ -5,9 +5,7 @@
 
 module plant_test #(
     parameter real WINDOW_START = 1400.0,   // ns
-    parameter real WINDOW       = 200.0,    // ns
-    parameter real DECIDE_DELAY = 1.5,      // ns
-    parameter real CLOCK_DELAY  = 0.0       // ns
+    parameter real WINDOW       = 200.0     // ns
 );
 
     // -------------------------------------------------------------------------
@@ -61,10 +59,7 @@ module plant_test #(
 
     dcm_controller controller (.*);
 
-    dcm_plant #(
-        .DECIDE_DELAY (DECIDE_DELAY),
-        .CLOCK_DELAY  (CLOCK_DELAY)
-    ) plant (
+    dcm_plant plant (
         .clk, .phase_clk, .word, .trim_target, .trim_lower, .trim_upper, .cal,
         .vin, .unit_charge, .load,
         .offset_target (offset_none),
