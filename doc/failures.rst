@@ -141,6 +141,33 @@ run), its cause and its fix.
    0.155 pF. Over the three corners at both supply and temperature extremes the clamp now gives
    6.18 to 9.81 mA (source) and 6.27 to 9.43 mA (sink).
 
+3.17 Comparator power over its share of the no-load budget
+   Each comparator draws 165 uW at tt and 200 MHz, 120 uW of it static (the 50 uA tail, the
+   10 uA diode and the trim reference), against about 95 uW in the budget. Attempts, all with
+   benches/blocks/comparator_speed.sp at tt for power and at slow for the delay (1.63 ns today),
+   and comparator_delay.sp at slow and fast:
+
+   - A PMOS switch between the tail source and the pair, off in reset: 144 to 150 uW and 1.88 to
+     1.96 ns at slow. The tail also flows through the whole evaluation half, and at slow the tail
+     source keeps only 0.14 V of headroom, so the tail sagged 0.2 V in reset and the pair started
+     late.
+   - The same with 50 or 100 fF on the tail source: 154 to 158 uW, faster at tt and fast but not
+     at slow (1.69 to 1.76 ns).
+   - The switch driven by the NAND of the clock and both latch nodes, so the tail also stops once
+     the latch has decided: 120 to 123 uW at tt, but 2.43 to 2.49 ns worst at slow (2.21 ns now)
+     and 0.96 to 1.10 ns least at fast, outside the controller's SDC either way.
+   - Switches between the pair and the integration nodes: the charge parked on the pair's drains
+     swamped a 2 mV input.
+
+   Not fixed. The comparator is unchanged, and the no-load power was met elsewhere (5.7).
+
+3.18 Trim range short of four sigma at fast
+   The offset bench at fast gave a pre-calibration offset sigma of 5.8 mV over 30 draws, while
+   31 steps of at most 1.5 mV reach only 23.25 mV, or 4.0 sigma. A 2% larger trim reference
+   (XMBR w = 4.5 um) gave a mean fitted step of 1.53 mV at fast (1.40 to 1.71 mV by sample), over
+   the 1.5 mV limit, and was taken back. Not fixed: the range needs a smaller offset, which means
+   a larger input pair, and the step is left at 1.10 / 1.24 / 1.45 mV (comparator_trim.sp).
+
 4. Controller
 -------------
 
@@ -235,6 +262,13 @@ run), its cause and its fix.
    0.87 ns edges, and decided 2.52 ns after the falling edge at slow. Fix: a two-stage output
    buffer (taper 1 to 4), which gives 2.21 ns at slow and 0.29 ns edges with the pins in place.
 
+4.15 Setup slack under 0.5 ns after the rail test of the code clocks
+   Holding a code's clock off at a rail (5.7) put four gates on the target decision and the
+   code muxes' sixteen selects on the blank flops, and the synthesised netlist then gave 0.493 ns
+   at ss_n40C_1v76, through a slower blank flop. Fix: the code registers read both blank flags
+   and the decision through buffers of their own, which gives 0.514 ns with the comparator's
+   delay remeasured for the new pin load (2.22 ns at slow).
+
 5. Layout
 ---------
 
@@ -272,8 +306,21 @@ run), its cause and its fix.
    With the extracted phase in all four instances, the no-load input power at tt rose from
    0.986 mW on the schematic to 1.535 mW, the 10 mA band at tt from 20.6 to 39.4 mV with one
    override cycle, and the efficiency at 10 mA fell to 55.4 to 58.0% (CI run of
-   bd96089). Causes: the two non-overlap lines, the latch gate pair and the cell gating lines of
-   each phase run the 790 um transistor row, about 0.6 pF a phase switched at 50 MHz where the
-   schematic assumed 0.1 pF, and the bottom plates of 5.6. Not fixed yet: folding the transistor
-   row under the array would shorten these lines by about half.
+   bd96089). Cause: the two non-overlap lines and the latch gate pair of each phase ran the
+   790 um transistor row, and at the 0.8 um track pitch three quarters of their capacitance was
+   coupling to each other. With the word at 0 the phase bench drew 164 uW at tt, against 31 uW
+   for the same netlist with every extracted capacitor removed, and the four lines alone cost
+   107 uW. Fixes, each measured with the phase bench at word 0 on the extracted phase: a band of
+   its own for each line, 2.4 um clear of other metal 3 (132 uW), the four latches' transmission
+   gates placed beside the latch gate (118 uW), and a core clock that stops low while no bit is
+   enabled, so that an idle phase rests in its parallel state (32 uW). The steady bench at tt
+   then gave 1.006 mW with no load and a 24.4 mV band at 5 mA (30.2 mV before). The latch gate
+   then drives only 50 fF, so it went back to two fingers (29 uW), and the controller keeps the
+   clock of a code at a rail off while the decision pushes it further, which OpenSTA puts at
+   0.164 mW with no load against 0.212 mW (same activity).
 
+5.8 Word latch closed early on the shorter gate lines
+   After 5.7 the clock delay bench gave 1.11 ns from the phase clock pin to the latch close at
+   fast, against the SDC's credit of 1.33 ns. Cause: the gate lines lost four fifths of their
+   load. Fix: the latch gate at two fingers (1.21 ns) and the delay stages at L = 0.75 um, for
+   1.35 / 1.61 / 2.06 ns at fast, tt and slow.

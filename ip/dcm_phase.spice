@@ -9,7 +9,7 @@
 * passes only while phi2 is high, so en never moves while phi1 or the dead time
 * after it can see it, and the gating cannot glitch.
 
-.subckt dcm_phase_bit vin vout vss phi1 phi2 gate gateb word units=1
+.subckt dcm_phase_bit vin vout vss phi1 phi2 gate gateb word hold units=1
 
 * enable latch
 XL1     word     gate     hold     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,34 +48,55 @@ Xcell     vin vout vss ser_p ser_n par      dcm_sc_cell         units={units}
 * clock input pair
 XK1     clkb     clk      vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 XK2     clkb     clk      vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+* The core clock stops low while no bit is enabled, so an idle phase rests in
+* its parallel state and only the latch gate keeps switching. idle moves only
+* while the latches are open, which is while clk is low, so the core clock
+* cannot glitch.
 XK3     clkin    clkb     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK4     clkin    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK4     clkin    clkb     kp       vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK5     clkin    idle     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK6     kp       idle     vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 Xnonoverlap vin vss clkin phi1 phi2 dcm_nonoverlap
+
+* ------------------------------------------------------------------------------
+* Idle detect
+* ------------------------------------------------------------------------------
+* A slow rise is harmless, because any extra core clock edge then meets only
+* disabled bits.
+
+XI1     idle     hold0    vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2     idle     hold1    vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI3     idle     hold2    vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI4     idle     hold3    vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI5     idle     hold0    i1       vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI6     i1       hold1    i2       vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI7     i2       hold2    i3       vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI8     i3       hold3    vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Latch gate
 * ------------------------------------------------------------------------------
 * Transparent while clk is low and phi2 is high. Closing follows the clock edge,
 * ahead of phi2 and phi1, and opening waits for phi2 after phi1 has fallen.
-* The gate lines run the length of the phase (about 130 fF extracted), so the
-* gate and its inverter are three and four fingers wide.
+* The gate lines reach only the four latches beside it (about 50 fF extracted),
+* so the gate and its inverter are two fingers wide.
 
-XT1     gateb    clkb     tn       vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
-XT2     tn       phi2     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
-XT3     gateb    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
-XT4     gateb    phi2     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
-XT5     gate     gateb    vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4
-XT6     gate     gateb    vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4
+XT1     gateb    clkb     tn       vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XT2     tn       phi2     vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XT3     gateb    clkb     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XT4     gateb    phi2     vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XT5     gate     gateb    vss      vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XT6     gate     gateb    vin      vin   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2
 
 * ------------------------------------------------------------------------------
 * Bit slices, word0 switches one capacitor unit
 * ------------------------------------------------------------------------------
 
-Xbit0   vin vout vss phi1 phi2 gate gateb word0 dcm_phase_bit units=1
-Xbit1   vin vout vss phi1 phi2 gate gateb word1 dcm_phase_bit units=2
-Xbit2   vin vout vss phi1 phi2 gate gateb word2 dcm_phase_bit units=4
-Xbit3   vin vout vss phi1 phi2 gate gateb word3 dcm_phase_bit units=8
+Xbit0   vin vout vss phi1 phi2 gate gateb word0 hold0 dcm_phase_bit units=1
+Xbit1   vin vout vss phi1 phi2 gate gateb word1 hold1 dcm_phase_bit units=2
+Xbit2   vin vout vss phi1 phi2 gate gateb word2 hold2 dcm_phase_bit units=4
+Xbit3   vin vout vss phi1 phi2 gate gateb word3 hold3 dcm_phase_bit units=8
 
 * ------------------------------------------------------------------------------
 * Output decoupling

@@ -24,7 +24,7 @@ xcore vin vss vout clk en vref vrefl vrefh ready
 * OpenSTA's estimate from this run's own activity (controller.vcd).
 
 * pin loads of the synthesised controller at ss_n40C_1v76 (OpenSTA report_net)
-cpin_target above_target vss 114f
+cpin_target above_target vss 117f
 cpin_lower  above_lower  vss 25f
 cpin_upper  above_upper  vss 28f
 

@@ -89,6 +89,7 @@ set wellend -10.0
 set pins    {}
 set power   {vss vin vout}
 set trunks  {vss vin vout top0 top1 top2 top3 bot0 bot1 bot2 bot3}
+set clocks  {phi1 phi2 gate gateb}
 
 proc pin {net x y width} {
     global pins
@@ -194,14 +195,16 @@ proc mos {type w nf d gate s body {strip 0.32} {width 0.41}} {
 }
 
 # ------------------------------------------------------------------------------
-# Clock input pair, non-overlap generator and latch gate
+# Clock input, non-overlap generator and latch gate
 # ------------------------------------------------------------------------------
 
 foreach {type w nf d gate s body} {
     n 0.42 2 clkb    clk     vss     vss
     p 0.84 2 clkb    clk     vin     vin
     n 0.84 1 clkin   clkb    vss     vss
-    p 1.68 1 clkin   clkb    vin     vin
+    n 0.84 1 clkin   idle    vss     vss
+    p 1.68 1 clkin   clkb    kp      vin
+    p 1.68 1 kp      idle    vin     vin
     n 0.42 1 nclkb   clkin   vss     vss
     p 0.84 1 nclkb   clkin   vin     vin
     n 0.84 1 a1      clkin   n1      vss
@@ -228,14 +231,57 @@ foreach {type w nf d gate s body} {
     p 0.84 1 return1 phi1    vin     vin
     n 0.42 1 return2 phi2    vss     vss
     p 0.84 1 return2 phi2    vin     vin
-    n 0.84 3 gateb   clkb    tn      vss
-    n 0.84 3 tn      phi2    vss     vss
-    p 0.84 3 gateb   clkb    vin     vin
-    p 0.84 3 gateb   phi2    vin     vin
-    n 0.84 4 gate    gateb   vss     vss
-    p 1.68 4 gate    gateb   vin     vin
+    n 0.84 2 gateb   clkb    tn      vss
+    n 0.84 2 tn      phi2    vss     vss
+    p 0.84 2 gateb   clkb    vin     vin
+    p 0.84 2 gateb   phi2    vin     vin
+    n 0.84 2 gate    gateb   vss     vss
+    p 1.68 2 gate    gateb   vin     vin
 } {
     mos $type $w $nf $d $gate $s $body
+}
+
+# ------------------------------------------------------------------------------
+# Enable latches
+# ------------------------------------------------------------------------------
+# The transmission gates of all four latches sit beside the latch gate, so the
+# gate lines stay short and only the static hold nets cross the row.
+
+proc slice_nets {bit nets} {
+    lmap net $nets {
+        if {$net eq "word"} {
+            string cat word $bit
+        } elseif {[lsearch {vss vin gate gateb phi1 phi2} $net] >= 0} {
+            set net
+        } else {
+            string cat b${bit}_ $net
+        }
+    }
+}
+
+for {set bit 0} {$bit < 4} {incr bit} {
+    foreach {type w d gate s body} {
+        n 0.42 word  gate  hold  vss
+        p 0.42 word  gateb hold  vin
+        n 0.42 en    gateb hold  vss
+        p 0.42 en    gate  hold  vin
+    } {
+        mos $type $w 1 {*}[slice_nets $bit [list $d $gate $s $body]]
+    }
+}
+
+# idle detect
+foreach {type w d gate s body} {
+    n 0.42 idle b0_hold vss  vss
+    n 0.42 idle b1_hold vss  vss
+    n 0.42 idle b2_hold vss  vss
+    n 0.42 idle b3_hold vss  vss
+    p 0.84 idle b0_hold i1   vin
+    p 0.84 i1   b1_hold i2   vin
+    p 0.84 i2   b2_hold i3   vin
+    p 0.84 i3   b3_hold vin  vin
+} {
+    mos $type $w 1 $d $gate $s $body
 }
 
 # ------------------------------------------------------------------------------
@@ -248,14 +294,10 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set u [expr {1 << $bit}]
     set cursor [expr {$cursor + 2.0}]
     foreach {type w nf d gate s body} {
-        n 0.42 1 word  gate  hold  vss
-        p 0.42 1 word  gateb hold  vin
         n 0.42 u enb   hold  vss   vss
         p 0.84 u enb   hold  vin   vin
         n 0.42 u en    enb   vss   vss
         p 0.84 u en    enb   vin   vin
-        n 0.42 1 en    gateb hold  vss
-        p 0.42 1 en    gate  hold  vin
         n 0.84 u ser_b phi1  ga    vss
         n 0.84 u ga    en    vss   vss
         p 0.84 u ser_b phi1  vin   vin
@@ -279,17 +321,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
         n 2.68 u par   y     vss   vss
         p 5.36 u par   y     vin   vin
     } {
-        set nets {}
-        foreach net [list $d $gate $s $body] {
-            if {$net eq "word"} {
-                lappend nets word$bit
-            } elseif {[lsearch {vss vin gate gateb phi1 phi2} $net] >= 0} {
-                lappend nets $net
-            } else {
-                lappend nets b${bit}_$net
-            }
-        }
-        mos $type $w [expr {$nf eq "u" ? $u : 1}] {*}$nets
+        mos $type $w [expr {$nf eq "u" ? $u : 1}] {*}[slice_nets $bit [list $d $gate $s $body]]
     }
 
     # switches
@@ -387,6 +419,7 @@ set order [lsort -real -index 1 [lmap net [dict keys $spans] {
     list $net [lindex [dict get $spans $net] 0]
 }]]
 foreach item $order {
+    if {[lsearch $clocks [lindex $item 0]] >= 0} continue
     set net [lindex $item 0]
     lassign [dict get $spans $net] lo hi
     set found -1
@@ -397,6 +430,16 @@ foreach item $order {
     dict set tracks $net [list [expr {1.0 + $found * 0.8}] 0.41]
 }
 set top [expr {1.0 + [llength $ends] * 0.8}]
+
+# Lines that switch every cycle run the whole row. Each gets a band of its own,
+# 2.4 um clear of any other metal 3, because at the signal pitch the coupling
+# to its neighbours was three quarters of its capacitance.
+foreach net $clocks {
+    dict set tracks $net [list [expr {$top + 2.4}] 0.41]
+    set top [expr {$top + 2.8}]
+}
+set top [expr {$top + 2.0}]
+
 foreach net [lreverse $trunks] {
     set width [expr {[lsearch $power $net] >= 0 ? 4.0 : 3.0}]
     dict set tracks $net [list [expr {$top + 0.5 + $width / 2.0}] $width]

@@ -6,15 +6,15 @@
 # Measured figures
 # ------------------------------------------------------------------------------
 # Comparator decision after the falling edge of the IP's CLK pin, 2 mV
-# overdrive, loaded as in the core with this block's pins: 2.21 ns at slow,
-# 1.48 ns at fast, 0.29 ns edges (benches/blocks/comparator_delay.sp). The
+# overdrive, loaded as in the core with this block's pins: 2.22 ns at slow,
+# 1.48 ns at fast, 0.30 ns edges (benches/blocks/comparator_delay.sp). The
 # clock buffer delays this block's clock by 0.14 to 0.23 ns, so the input
 # delays take 0.14 ns off the latest and 0.23 ns off the earliest.
 # Phase clock pin to the closing of the word latch through dcm_clock_delay on
-# the extracted phase: 1.33 ns at fast, 2.09 ns at slow (benches/clock_delay.sp).
-set decision_latest      2.07
+# the extracted phase: 1.35 ns at fast, 2.06 ns at slow (benches/clock_delay.sp).
+set decision_latest      2.08
 set decision_earliest    1.25
-set decision_slew        0.29
+set decision_slew        0.30
 set latch_close_earliest 1.33
 set latch_close_latest   2.20
 

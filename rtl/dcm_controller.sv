@@ -247,6 +247,20 @@ module dcm_controller (
     dcm_fanout_buffer hold_up_buffer   (.in (blank_low),  .out (hold_up));
     dcm_fanout_buffer hold_down_buffer (.in (blank_high), .out (hold_down));
 
+    // The code registers' copies have a cycle to spare, and keep their sixteen
+    // loads off the flops that start the word path.
+    logic code_blank_low;
+    logic code_blank_high;
+
+    dcm_fanout_buffer code_blank_low_buffer  (.in (blank_low),  .out (code_blank_low));
+    dcm_fanout_buffer code_blank_high_buffer (.in (blank_high), .out (code_blank_high));
+
+    // The rail test of the code clocks reads the decision through one buffer,
+    // so the comparator's pin load grows by one input and not by four gates.
+    logic held_decision;
+
+    dcm_fanout_buffer held_decision_buffer (.in (above_target), .out (held_decision));
+
 
     for (genvar p = 0; p < 4; p++) begin : phase
         logic       code_clock;
@@ -256,13 +270,18 @@ module dcm_controller (
         logic [3:0] code_if_below;
         logic [3:0] code_if_above;
         logic [3:0] code_next;
+        logic       code_held;
+
+        // A code at a rail that the decision pushes further keeps its clock
+        // off, which is every cycle with no load.
+        assign code_held = (code == '0 & held_decision) | (code == CODE_FULL & ~held_decision);
 
         // Closes at the falling edge after this phase rises. The decision
         // there is still the one that the phase latched, because the
         // comparators change it only after that edge.
         dcm_clock_gate code_gate (
             .clock       (clk_inverted),
-            .enable      (reset | (modulating & phase_rose[p])),
+            .enable      (reset | (modulating & phase_rose[p] & ~code_held)),
             .gated_clock (code_clock)
         );
 
@@ -271,8 +290,8 @@ module dcm_controller (
         // not step up, for as long as the opposite side is blanked.
         assign code_up       = (code == CODE_FULL) ? code : code + 4'd1;
         assign code_down     = (code == '0)        ? code : code - 4'd1;
-        assign code_if_below = blank_low  ? code : code_up;
-        assign code_if_above = blank_high ? code : code_down;
+        assign code_if_below = code_blank_low  ? code : code_up;
+        assign code_if_above = code_blank_high ? code : code_down;
 
         // Both outcomes are ready long before the decision, which only
         // selects between them.

@@ -97,7 +97,7 @@ cw_ctl_l ctl_l 0 2f
 cw_ctl_u ctl_u 0 2f
 
 * pin loads of the synthesised controller at ss_n40C_1v76 (OpenSTA report_net)
-cpin_t   above_target 0 114f
+cpin_t   above_target 0 117f
 cpin_l   above_lower  0 25f
 cpin_u   above_upper  0 28f
 
