@@ -50,7 +50,7 @@ LONG_OUT := build/long
 long-runs: all
 	$(SIGNOFF) sim signoff/regulator.toml steady --corner tt,slow,fast --at iload=5e-3,10e-3 \
 	    --at tstop=1500n -j 6 --out $(LONG_OUT) > $(LONG_OUT).log 2>&1 || { tail -20 $(LONG_OUT).log; exit 1; }
-	@{ echo "Long steady runs, schematic: make long-runs (signoff sim, 1.5 us, 200 ns windows from 100 ns)"; \
+	@{ echo "Long steady runs, extracted phase: make long-runs (signoff sim, 1.5 us, 200 ns windows from 100 ns)"; \
 	   for run in $(LONG_OUT)/spec/steady/*; do \
 	       echo; echo "$$(basename $$run)"; \
 	       $(PYTHON) scripts/dcm_measure.py windows $$run || exit 1; \

@@ -28,8 +28,12 @@ iload      load 0 pwl(0 1m 450n 1m 460n 10m 800n 10m 810n 1m)
 +     v(vrefh) i(vmeas_vrefh) v(clk) i(vmeas_clk) v(en) i(vmeas_en) v(ready)
 +     v(xdut.clk_ctrl) v(xdut.above_lower) v(xdut.above_upper)
 
+* The XSPICE bridges make ngspice cut trtol to 1, which xtrtol sets back.
+* At 2 the regulate and startup runs at tt moved no figure by more than
+* 0.03 mV or 0.02 points against 1, at 18% less CPU.
 .control
 set num_threads=1
+set xtrtol=2
 run
 rusage all
 set wr_singlescale

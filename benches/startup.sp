@@ -24,8 +24,12 @@ rload      vout 0 70
 +     @m.xdut.xcore.xclamp.xmps.msky130_fd_pr__pfet_01v8[id]
 +     @m.xdut.xcore.xclamp.xmns.msky130_fd_pr__nfet_01v8[id]
 
+* The XSPICE bridges make ngspice cut trtol to 1, which xtrtol sets back.
+* At 2 the regulate and startup runs at tt moved no figure by more than
+* 0.03 mV or 0.02 points against 1, at 18% less CPU.
 .control
 set num_threads=1
+set xtrtol=2
 run
 rusage all
 let clamp_source = @m.xdut.xcore.xclamp.xmps.msky130_fd_pr__pfet_01v8[id]

@@ -12,7 +12,8 @@ The regulator converts a 1.71 to 1.89 V supply to 0.7 V for 1 to 10 mA of digita
 fully integrated 2:1 series-parallel converter with four phases, staggered by 5 ns and switched at
 50 MHz from a 200 MHz master clock. Each phase holds four binary-weighted cells of 1, 2, 4 and 8
 capacitor units (about 10.7 pF of MIM each). A disabled cell stays in its parallel state, so it
-moves no charge and draws no gate drive.
+moves no charge and draws no gate drive. A phase with all four cells disabled also stops its
+non-overlap clocks, and only its word latch keeps switching.
 
 The output is regulated by dithered capacitance modulation, in the manner of the flying-capacitance
 dithering of "A Fully-Integrated 40-Phase Flying-Capacitance-Dithered Switched-Capacitor Voltage
@@ -21,8 +22,8 @@ own 4-bit code. At its turn the code steps by one on the target comparator's dec
 word that the phase latches is its code stepped by the decision of half a cycle earlier. Charge
 therefore arrives in packets of one capacitor unit every 5 ns. Outside the window of 0.675 to
 0.725 V the phase that turns takes full scale or zero, and a push-pull shunt clamp fires. For four
-master cycles after an override ends, the opposite override and clamp are blanked, and no code
-steps against the override. Note that nothing holds the four codes together, so in steady state
+master cycles after an override ends, the opposite override and clamp are blanked. No code steps
+up for four cycles after a zero override, and none steps down for eight after a full-scale one. Note that nothing holds the four codes together, so in steady state
 two phases can carry the load at a 10 ns rhythm.
 
 At enable, each comparator's signal input is shorted to its reference and its 5-bit offset trim
@@ -132,8 +133,9 @@ below.
      - Contents
      - MOSFETs
    * - dcm_phase
-     - enable latch, non-overlap generator, gating, tapered drivers, four cells, 0.5 nF decap
-     - 173
+     - enable latch, idle detect, non-overlap generator, gating, tapered drivers, four cells,
+       0.5 nF decap
+     - 183
    * - dcm_sc_cell
      - flying MIM capacitor and switches S1 to S4, sized to 12 ohm at full code and slow
      - 4
@@ -155,7 +157,7 @@ below.
      - long-channel delay of each phase clock, so the word latch closes after the word settles
      - 8
 
-The whole circuit holds 1,002 MOSFETs (four phases, three comparators, four clock delays, the
+The whole circuit holds 1,042 MOSFETs (four phases, three comparators, four clock delays, the
 clamp, the bias, the clock buffer and a READY buffer of 4). The controller is SystemVerilog under ``rtl/`` (see
 ``rtl/README.md``) and runs in ngspice through d_cosim.
 
@@ -173,19 +175,22 @@ Its main figures are given below (``signoff run signoff/dcm_phase.toml``).
    * - Item
      - Value
    * - Size
-     - about 790 x 312 um (246,724 um2)
+     - about 837 x 324 um (271,039 um2 of bounding box)
    * - MIM array
      - 16 x 8 units of 25.7 um at 28.9 x 27.4 um pitch, 8 dummies, each binary group
        common-centroid, over the phase's 0.5 nF of nfet decap
    * - Devices after merging
-     - 173 MOSFETs and 128 MIM units (1,446 instances before merging)
+     - 183 MOSFETs and 128 MIM units
    * - Extracted wiring capacitance
-     - 21.4 pF
+     - 21.7 pF
    * - Checks
      - Magic's full DRC, the kit's KLayout deck and LVS with netgen are clean
 
 The bottom plates carry about 110 fF a unit (8% of the unit, against the 2% that the schematic
-assumed), which costs the phase about six points of efficiency against its schematic.
+assumed), which costs the phase about six points of efficiency against its schematic. The phase
+bench gives 66.1, 67.4 and 66.2% at slow, tt and fast on the extracted phase. The clock lines of
+the phase each run in a band of their own, and the four word latches sit beside the latch gate,
+so that only the static hold nets cross the transistor row.
 
 .. image:: dcm_phase_layout.png
    :alt: the drawn phase

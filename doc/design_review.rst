@@ -145,7 +145,9 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - A PMOS-input StrongARM of the same input area and trim was built and benched at slow. It
        decides in 1.38 ns from its clock, but its trim steps run backwards, because the unit
        sources' capacitance outweighs the trim current, and it draws about 62 uW more a
-       comparator at tt. The present comparator is kept, with an output buffer added.
+       comparator at tt. The present comparator is kept, with an output buffer added. Switching
+       its tail off outside evaluation saved at most 45 uW a comparator and made it slower at
+       slow than the word path allows (``doc/failures.rst``, 3.17).
      - ``benches/blocks/strongarm_speed.sp`` at slow, and the offset rows.
    * - C4
      - The decision-to-word path missed by 0.45 ns at the slow Liberty, and the comparator took
@@ -154,7 +156,7 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - The SDC takes the measured decision delays and slew. The blank flags are flops of their
        own, the enable of the word acts in its last cell, the codes sample the decision at the
        falling edge, the calibration reads on falling edges, and each phase clock passes
-       ``dcm_clock_delay``, so the word latch closes 1.33 to 2.09 ns later.
+       ``dcm_clock_delay``, so the word latch closes 1.35 to 2.06 ns later.
      - The project's own rows controller_setup_slack (at least 0.5 ns at ss_n40C_1v76 with a 5%
        derate), controller_hold_slack, latch_close_earliest and latch_close_latest.
    * - C5
@@ -172,6 +174,7 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - ``layout/extract_phase.tcl`` extracts with Magic's own parallel-device merge, capacitance
        only, and sign-off takes it with ``extracted =``. The first extraction held 1,446
        instances, the merged one 301 (173 MOSFETs and 128 MIM units, which Magic does not merge).
+       The idle detect of the present phase brings it to 311.
      - LVS of ``signoff/dcm_phase.toml`` and the README's run-cost table.
    * - D2
      - One charge packet a phase turn cannot model the ripple within 25%.

@@ -65,6 +65,15 @@ run), its cause and its fix.
    looked at from -10 mV. Fix: the ramp runs from -25 to +25 mV (2.1 mV a decision) and is read
    from its start.
 
+2.5 Truncation-error tolerance cut by the digital bridges
+   Looser simulator options moved no time point count, and the run logs showed why: with XSPICE
+   devices in a deck, ngspice cuts trtol to 1 whatever the options say. Fix: the whole-circuit
+   benches set xtrtol to 2, which saved 18% of CPU on the regulate and startup runs at tt and moved
+   no figure by more than 0.03 mV or 0.02 points. At 3 to 7 one marginal decision went the other
+   way within 200 to 380 ns and the runs parted from the reference, which a steady run at half the
+   relative tolerance had matched in every code step and within 0.02 mV, so the larger values were
+   not kept.
+
 3. Comparators, Bias and Clamp
 ------------------------------
 
@@ -268,6 +277,22 @@ run), its cause and its fix.
    at ss_n40C_1v76, through a slower blank flop. Fix: the code registers read both blank flags
    and the decision through buffers of their own, which gives 0.514 ns with the comparator's
    delay remeasured for the new pin load (2.22 ns at slow).
+
+4.16 Override-fed limit cycle at 10 mA on the drawn phase
+   After 5.7 the regulate bench at tt traps in a cycle in which one full override every 40 ns
+   carries most of the 10 mA, the codes dither between 1 and 2, and the band is 52 mV with 10
+   override cycles and 48.1% efficiency. The blanking holds the codes against stepping down for
+   only one turn of each phase after a full override, and at the next turn VOUT still sits above
+   target. Two runs of the same netlist with different truncation-error settings landed one in the
+   cycle and one out of it (29.8 mV), so the operating point at 10 mA is bistable and the earlier
+   CI figures at tt were not a margin. Holding the codes for eight cycles on both sides gave
+   11.8 mV and 115 ns of recovery at slow and 42.4 mV with no override at tt, but at fast both
+   overrides fired in turn, both holds stayed on, the codes froze at 1 and 2 and the band reached
+   89 mV. The old law on the same phase gave 83.6 mV with 17 override cycles at fast. Fix: the
+   hold is one sided. For eight cycles after a full override no code steps down, and after a zero
+   override the codes are held for four cycles as before. The regulate bench then gave 23.1 mV at
+   tt and 34.0 mV at fast with no override cycle, and 59.2 and 56.6% efficiency. The recovery
+   after the step to 10 mA still takes 310 to 330 ns at tt and fast.
 
 5. Layout
 ---------

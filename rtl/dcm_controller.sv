@@ -25,6 +25,7 @@ module dcm_controller (
     // -------------------------------------------------------------------------
     localparam int          PARK_CYCLES  = 4;
     localparam int          BLANK_CYCLES = 4;
+    localparam int          HOLD_CYCLES  = 8;
     localparam logic [4:0]  TRIM_MIDDLE  = 5'd16;
     localparam logic [3:0]  CAL_STEPS    = 4'd11;
     localparam logic [3:0]  CODE_FULL    = 4'd15;
@@ -169,6 +170,8 @@ module dcm_controller (
     logic [1:0] blank_high_count;
     logic       blank_low;
     logic       blank_high;
+    logic [2:0] hold_high_count;
+    logic       hold_high;
 
     assign clk_inverted = ~clk;
 
@@ -178,7 +181,8 @@ module dcm_controller (
                              | (ready & (last_below != ~above_lower))
                              | (ready & (last_above != above_upper))
                              | (blank_low_count != '0)
-                             | (blank_high_count != '0);
+                             | (blank_high_count != '0)
+                             | hold_high;
 
     dcm_clock_gate modulation_gate (
         .clock       (clk_inverted),
@@ -194,17 +198,30 @@ module dcm_controller (
 
     // Blanking of the opposite override and clamp. Both blank flags are
     // flops of their own, because they select the word half a cycle later.
+    // After full scale the codes may not step down for twice as long, so that
+    // each phase's next two turns see it. With one, a heavy load could settle
+    // into a limit cycle in which every full override was followed by steps
+    // down and the codes never took over from the overrides. The hold is one
+    // sided because, when both overrides fire in turn, holds on both sides
+    // would stop the codes altogether.
     logic [1:0] blank_low_count_next;
     logic [1:0] blank_high_count_next;
+    logic [2:0] hold_high_count_next;
 
     always_comb begin
         blank_high_count_next = blank_high_count;
         blank_low_count_next  = blank_low_count;
+        hold_high_count_next  = hold_high_count;
 
-        if (last_below && above_lower)
+        if (last_below && above_lower) begin
             blank_high_count_next = 2'(BLANK_CYCLES - 1);
-        else if (blank_high_count != '0)
-            blank_high_count_next = blank_high_count - 2'd1;
+            hold_high_count_next  = 3'(HOLD_CYCLES - 1);
+        end else begin
+            if (blank_high_count != '0)
+                blank_high_count_next = blank_high_count - 2'd1;
+            if (hold_high_count != '0)
+                hold_high_count_next = hold_high_count - 3'd1;
+        end
 
         if (last_above && !above_upper)
             blank_low_count_next = 2'(BLANK_CYCLES - 1);
@@ -213,15 +230,23 @@ module dcm_controller (
     end
 
     // Reset comes only while EN is low, which has cleared ready already, so
-    // ready alone clears the blanking and the path stays short.
+    // ready alone clears the blanking and the path stays short. The clear
+    // takes a buffered copy, so that ready's own load stays small for the
+    // clock enable above.
+    logic blanking_ready;
+
+    dcm_fanout_buffer blanking_ready_buffer (.in (ready), .out (blanking_ready));
+
     always_ff @(posedge modulation_clock)
-        if (!ready) begin
+        if (!blanking_ready) begin
             last_below       <= 1'b0;
             last_above       <= 1'b0;
             blank_low_count  <= '0;
             blank_high_count <= '0;
             blank_low        <= 1'b0;
             blank_high       <= 1'b0;
+            hold_high_count  <= '0;
+            hold_high        <= 1'b0;
         end else begin
             last_below       <= ~above_lower;
             last_above       <= above_upper;
@@ -229,6 +254,8 @@ module dcm_controller (
             blank_high_count <= blank_high_count_next;
             blank_high       <= ~above_lower | (blank_high_count_next != '0);
             blank_low        <= above_upper  | (blank_low_count_next  != '0);
+            hold_high_count  <= hold_high_count_next;
+            hold_high        <= ~above_lower | (hold_high_count_next != '0);
         end
 
     // -------------------------------------------------------------------------
@@ -247,13 +274,13 @@ module dcm_controller (
     dcm_fanout_buffer hold_up_buffer   (.in (blank_low),  .out (hold_up));
     dcm_fanout_buffer hold_down_buffer (.in (blank_high), .out (hold_down));
 
-    // The code registers' copies have a cycle to spare, and keep their sixteen
-    // loads off the flops that start the word path.
-    logic code_blank_low;
-    logic code_blank_high;
+    // The code registers' holds have a cycle to spare, and are buffered for
+    // their sixteen loads.
+    logic code_hold_low;
+    logic code_hold_high;
 
-    dcm_fanout_buffer code_blank_low_buffer  (.in (blank_low),  .out (code_blank_low));
-    dcm_fanout_buffer code_blank_high_buffer (.in (blank_high), .out (code_blank_high));
+    dcm_fanout_buffer code_hold_low_buffer  (.in (blank_low), .out (code_hold_low));
+    dcm_fanout_buffer code_hold_high_buffer (.in (hold_high), .out (code_hold_high));
 
     // The rail test of the code clocks reads the decision through one buffer,
     // so the comparator's pin load grows by one input and not by four gates.
@@ -287,11 +314,11 @@ module dcm_controller (
 
         // While an override's charge is still landing, the code must not
         // unlearn it: after full scale it may not step down, after zero it may
-        // not step up, for as long as the opposite side is blanked.
+        // not step up.
         assign code_up       = (code == CODE_FULL) ? code : code + 4'd1;
         assign code_down     = (code == '0)        ? code : code - 4'd1;
-        assign code_if_below = code_blank_low  ? code : code_up;
-        assign code_if_above = code_blank_high ? code : code_down;
+        assign code_if_below = code_hold_low  ? code : code_up;
+        assign code_if_above = code_hold_high ? code : code_down;
 
         // Both outcomes are ready long before the decision, which only
         // selects between them.

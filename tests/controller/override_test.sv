@@ -10,6 +10,7 @@ module override_test;
     // -------------------------------------------------------------------------
     localparam int CYCLES       = 4000;
     localparam int BLANK_CYCLES = 4;
+    localparam int HOLD_CYCLES  = 8;
     localparam int SEED         = 7;
 
     // -------------------------------------------------------------------------
@@ -82,8 +83,8 @@ module override_test;
     int          overrides_zero = 0;
     int          blanked  = 0;
     logic [3:0]  code [4];
-    bit          below_history [BLANK_CYCLES];
-    bit          above_history [BLANK_CYCLES];
+    bit          below_history [HOLD_CYCLES];
+    bit          above_history [HOLD_CYCLES];
     bit          ready_before   = 1'b0;
 
     initial
@@ -119,6 +120,8 @@ module override_test;
         bit         above;
         bit         blank_low;
         bit         blank_high;
+        bit         hold_low;
+        bit         hold_high;
         bit         modulating;
         logic [3:0] expected;
         int         rising;
@@ -132,6 +135,10 @@ module override_test;
             blank_low  |= above_history[i];
             blank_high |= below_history[i];
         end
+        hold_low  = blank_low;
+        hold_high = blank_high;
+        for (int i = BLANK_CYCLES; i < HOLD_CYCLES; i++)
+            hold_high |= below_history[i];
         modulating = ready_before;
 
         check("clamp source enable", clamp_source_en == (en && ready && !blank_low));
@@ -157,11 +164,11 @@ module override_test;
             check($sformatf("phase %0d word %0d, expected %0d", rising,
                             word[4*rising +: 4], expected),
                   word[4*rising +: 4] == expected);
-            code[rising] = step(code[rising], above_target, blank_high, blank_low);
+            code[rising] = step(code[rising], above_target, hold_high, hold_low);
             checked++;
         end
 
-        for (int i = BLANK_CYCLES - 1; i > 0; i--) begin
+        for (int i = HOLD_CYCLES - 1; i > 0; i--) begin
             below_history[i] = below_history[i-1];
             above_history[i] = above_history[i-1];
         end

@@ -12,8 +12,11 @@ comparator decisions: full scale below the lower threshold, zero above the upper
 otherwise its code plus one (VOUT below target) or minus one (VOUT above target). The code then
 takes the stepped value at the falling edge after the phase rises, so the override acts on the
 applied word only. For four cycles after an override ends, the opposite override and clamp are
-blanked, and no code steps against the override (down after full scale, up after zero), so the
-codes do not unlearn the charge that the override has just committed.
+blanked. No code steps up for four cycles after a zero override, and none steps down for eight
+cycles after a full-scale one, so the codes do not unlearn the charge that the override has just
+committed. The longer hold after full scale keeps a heavy load from settling into a cycle of full
+overrides and steps down, and it is one sided because holds on both sides froze the codes when
+both overrides fired in turn (`doc/failures.rst`, 4.16).
 
 Note that nothing holds the four codes together, and they drift apart until two phases or one
 carry the load (section 9). Codes held within one step of each other were tried and not kept
@@ -52,8 +55,8 @@ The ports of `dcm_controller` are listed below. All are single-ended logic at th
 
 Phases switch on rising edges of clk and the comparators decide on falling edges. Everything
 that a word depends on changes at a falling edge, or with the decisions after it, and never at a
-rising edge. Each phase clock passes `dcm_clock_delay` in the core, so the phase latch closes 1.33
-to 2.09 ns after the controller's phase clock rises (clock_delay bench on the extracted phase,
+rising edge. Each phase clock passes `dcm_clock_delay` in the core, so the phase latch closes 1.35
+to 2.06 ns after the controller's phase clock rises (clock_delay bench on the extracted phase,
 fast and slow). The
 decision-to-word path therefore has half a cycle plus that delay. The code registers sample
 the target decision at the falling edge after their phase rises. The comparator changes it only
@@ -104,14 +107,16 @@ its reference.
 After a low-threshold override ends, the zero override and the clamp's sink branch are blanked
 for four rising edges. After a high-threshold override ends, the full-scale override and the
 source branch are blanked the same way. Both blank flags are flops of their own, because they
-select the word half a cycle later. Blanking state is cleared while ready is low, so the decisions
+select the word half a cycle later. The codes' hold after full scale counts eight edges in a
+flop of its own, and the code registers read both holds through buffers. Blanking state is cleared while ready is low, so the decisions
 taken with shorted inputs never act.
 
 ## 7. Clock gating and power
 
 The per-phase codes, the trims and the search, the EN history and the blanking state sit behind
 seven latch clock gates. Only the synchroniser, the run flops and the phase clocks run on every
-edge.
+edge. A code at a rail that its decision pushes further keeps its clock off, which is every turn
+with no load.
 
 The power below is OpenSTA's, over 200 ns after settling in the plant test, with a gate-level
 replay of the run's inputs into the synthesized netlist (`make -f rtl/rtl.mk controller-power`).
@@ -119,8 +124,8 @@ It is an estimate, because ngspice does not simulate the controller's supply cur
 
 | Activity | Liberty view | Power |
 |---|---|---|
-| tt, 10 mA | tt_025C_1v80 | 0.305 mW |
-| tt, no load (codes near 0) | tt_025C_1v80 | 0.212 mW |
+| tt, 10 mA | tt_025C_1v80 | 0.295 mW |
+| tt, no load (codes near 0) | tt_025C_1v80 | 0.164 mW |
 
 ## 8. Co-simulation
 
@@ -182,8 +187,9 @@ is the largest difference between the four codes from the first modulating cycle
 
 `make -f rtl/rtl.mk synth` maps the design with yosys (read_slang) to sky130_fd_sc_hd at
 tt_025C_1v80, keeping out the isolation, probe and delay cells, and names each flop after its
-output so that the SDC can reach the code registers. The netlist has 398 cells, 4 of them kit
-buffers placed by hand on the blank flags and the step outcomes.
+output so that the SDC can reach the code registers. The netlist has 416 cells, 6 of them kit
+buffers placed by hand: on the blank flags for the words, on the holds and the decision for the
+code registers, and on ready for the blanking clear.
 
 The SDC takes the comparators' measured decision delay and slew as the input delay and credits
 each word with the measured earliest close of its phase latch behind `dcm_clock_delay`. A
@@ -193,8 +199,8 @@ the unplaced netlist with a 5% derate (`rtl/dcm_controller_sta.tcl`) is given be
 
 | Liberty view | Setup slack | Hold slack |
 |---|---|---|
-| tt_025C_1v80 | +0.96 ns | +0.20 ns |
-| ss_n40C_1v76 | +0.53 ns | +0.38 ns |
-| ff_100C_1v95 | +1.23 ns | +0.09 ns |
+| tt_025C_1v80 | +0.95 ns | +0.20 ns |
+| ss_n40C_1v76 | +0.51 ns | +0.38 ns |
+| ff_100C_1v95 | +1.22 ns | +0.09 ns |
 
 The worst setup path at ss_n40C_1v76 is a decision to a word, through a mux select and an a31o.
