@@ -134,8 +134,10 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - serious
      - Not fixed. Codes held within one step rang in the plant test, and with a second step of the
        word they held together but rang through both thresholds at fast on the drawn phase
-       (``doc/failures.rst``, 4.7 to 4.9 and 4.13). The regulate bench's windows now start after
-       the loop's recovery, which the bench prints.
+       (``doc/failures.rst``, 4.7 to 4.9 and 4.13). The regulate bench prints the loop's recovery
+       before each window. On the drawn phase the independent codes fell into an override-fed
+       cycle at 10 mA, and a one-sided hold of the codes after a full-scale override now keeps
+       them out of it (4.16).
      - The project's own rows code_spread_regulate and code_spread_5ma (on the pending list),
        band_1ma, band_5ma, settled_before_1ma and settled_before_10ma at every corner.
    * - C3

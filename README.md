@@ -111,8 +111,12 @@ are given in `doc/failures.rst`.
   buffer.
 - The phase codes are independent and drift apart, as in the first cut. Codes held within one
   step of each other were built and tried, and not kept (`doc/failures.rst`, 4.7 to 4.9 and 4.13).
-- For four cycles after an override ends, no code steps against it.
-- Each phase clock passes `dcm_clock_delay`, so that the word latch closes 1.33 to 2.09 ns after
+- No code steps up for four cycles after a zero override, and none steps down for eight cycles
+  after a full-scale one (`doc/failures.rst`, 4.16).
+- A phase whose four cells are all disabled stops its core clock and rests in its parallel state,
+  and the controller keeps the clock of a code at a rail off while its decision pushes it
+  further. Both were added for the no-load power of the drawn phase (`doc/failures.rst`, 5.7).
+- Each phase clock passes `dcm_clock_delay`, so that the word latch closes 1.35 to 2.06 ns after
   the controller's phase clock and the decision-to-word path closes at the slow Liberty.
 - The calibration reads each trial bit on a falling edge, a whole cycle after the trims moved, and
   takes eleven cycles.
@@ -123,7 +127,8 @@ The block budgets below are not met. None of them is a row of the specification.
 
 | Budget | Plan | Measured |
 |---|---|---|
-| comparator decision after the CLK falling edge, slow | 1.5 ns | 2.21 ns with 2 mV overdrive and the controller's pins (block bench, schematic) |
+| comparator decision after the CLK falling edge, slow | 1.5 ns | 2.22 ns with 2 mV overdrive and the controller's pins (block bench, schematic) |
+| comparators, no load, tt | 0.2 mW for three, 0.08 mW for their trims | 0.49 mW for three with trims (block bench, schematic) |
 | trim range at fast | 4 sigma | 3.98 sigma (step 1.45 mV, pooled sigma 5.63 mV) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
