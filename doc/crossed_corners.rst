@@ -209,3 +209,57 @@ Note that the clamp's reference current follows the bias core only in part. A ga
 over a resistor, which falls with temperature, carries most of it, because the core current
 alone spans 7.7 to 15.3 uA over the specification's corners and gave clamp currents of 4.1
 to 12.8 mA.
+
+2. Drawn Phase and Latch Timing
+===============================
+
+After the phase was drawn and its idle clock stop added, the phase bench and the clock delay
+bench were run again at supply and temperature crossings of the locked corners, on the extracted
+phase, by ``signoff sim`` with ``--at``. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Crossing
+     - Measured
+     - Result
+     - Run
+   * - phase efficiency at full code (%)
+     - at least 50
+     - slow at 85 C
+     - 65.9
+     - pass
+     - ``benches/phase.sp``
+   * - phase efficiency at full code (%)
+     - at least 50
+     - fast at 1.71 V
+     - 68.8
+     - pass
+     - ``benches/phase.sp``
+   * - phase clock pin to latch close (ns)
+     - at most 2.20
+     - slow at 85 C
+     - 2.16
+     - pass
+     - ``benches/clock_delay.sp``
+   * - phase clock pin to latch close (ns)
+     - at least 1.33
+     - fast at 1.71 V
+     - 1.58
+     - pass
+     - ``benches/clock_delay.sp``
+   * - phase clock pin to latch close (ns)
+     - at least 1.33
+     - fast at -40 C
+     - 1.21
+     - listed
+     - ``benches/clock_delay.sp``
+
+The latch closes earlier than the SDC's credit at fast and -40 C, where every other part of the
+path is faster too. At that crossing the comparators decide 1.54 to 1.64 ns after the CLK pin
+(``benches/blocks/comparator_delay.sp``), and OpenSTA on the synthesised controller with the
+ff_n40C_1v95 Liberty, a 5% derate and these figures in the SDC (decision 1.30 to 1.50 ns after
+the controller's clock, latch close 1.21 ns) gives +1.67 ns of setup and +0.08 ns of hold slack.
+The SDC keeps pairing the earliest close of the locked corners with the slow Liberty.
