@@ -292,7 +292,9 @@ run), its cause and its fix.
    hold is one sided. For eight cycles after a full override no code steps down, and after a zero
    override the codes are held for four cycles as before. The regulate bench then gave 23.1 mV at
    tt and 34.0 mV at fast with no override cycle, and 59.2 and 56.6% efficiency. The recovery
-   after the step to 10 mA still takes 310 to 330 ns at tt and fast.
+   after the step to 10 mA still takes 310 to 330 ns at tt and fast. Not fixed at fast: the CI
+   run of 8230f29, whose benches set xtrtol to 2, fell into the cycle at fast again (57.1 mV and
+   two override cycles), so the bistability at the largest unit charge remains.
 
 5. Layout
 ---------

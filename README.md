@@ -155,8 +155,8 @@ costs about 15% a time point, and the rest of the rise came with the controller 
 comparator changes.
 
 The first extraction of the phase held 1,446 instances. Magic's merge
-(`layout/extract_phase.tcl`) brings them to 301 (173 MOSFETs and 128 MIM units, which it does not
-merge).
+(`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
+merge), and the idle detect of the present phase to 311.
 
 ## 5. Use
 
@@ -182,8 +182,8 @@ make check
 ```
 
 The 1.5 us steady runs at 5 and 10 mA at every corner, with the band of every 200 ns window, are
-run by `make long-runs` (about 270 core-minutes), which writes `doc/long_runs.txt`. Their record of
-the present design is not made yet.
+run by `make long-runs` (six runs of more than 48 CPU minutes each), which writes
+`doc/long_runs.txt`. Their record of the present design is not made yet.
 
 ## 6. Files
 
