@@ -72,7 +72,8 @@ run), its cause and its fix.
    no figure by more than 0.03 mV or 0.02 points. At 3 to 7 one marginal decision went the other
    way within 200 to 380 ns and the runs parted from the reference, which a steady run at half the
    relative tolerance had matched in every code step and within 0.02 mV, so the larger values were
-   not kept.
+   not kept. Note that at 2 the regulate run at fast fell into the override-fed cycle of 4.16,
+   which the run at 1 had escaped, so xtrtol moves which side of that bistable loop a run lands on.
 
 3. Comparators, Bias and Clamp
 ------------------------------

@@ -39,61 +39,65 @@ block is its schematic with junction areas and estimated wire loads. The limits 
 specification's, and the project's own rows are marked. Rows that are not met are listed in
 `signoff/pending`.
 
-All figures come from the CI run of commit bd96089 (`bash .ci/run` on a clean clone, 2026-12-20,
-`signoff run signoff/regulator.toml`, verdict SIGNOFF FAIL before the four rows marked "missed"
-below were added to the pending list). The controller runs as RTL in d_cosim. The offset rows
-give the range of 10 fixed-seed mismatch samples at each corner.
+All figures come from the CI run of commit 8230f29 (`bash .ci/run` on a clean clone, 2026-12-21,
+`signoff run signoff/regulator.toml`, verdict SIGNOFF FAIL, because three rows did not match the
+pending list of that commit: ripple_10ma and loop_stability missed at fast, and band_5ma was met
+everywhere). The next commit lists the first two and drops the third, and it was not run through
+the whole of CI. The controller runs as RTL in d_cosim. The offset rows give the range of 10
+fixed-seed mismatch samples at each corner.
 
 | Row | Limit | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
-| median_1ma | -10 to 10 | 3.11 | 3.97 | 0.77 | mV |
-| median_10ma | -10 to 10 | -1.23 | -4.41 | -1.06 | mV |
-| ripple_10ma | at most 40 | 23.2 | 39.4 | 38.9 | mV |
-| efficiency_10ma | at least 50 | 58.0 | 57.2 | 55.4 | % |
-| undershoot | at most 80 | 31.0 | 33.9 | 54.0 | mV |
-| overshoot | at most 90 | 36.0 | 43.7 | 40.0 | mV |
-| loop_stability (missed) | 0 | 0 | 1 | 0 | cycles |
-| ripple_10ma_stretch | at most 20 (tt) | | 39.4 | | mV |
-| efficiency_10ma_stretch | at least 60 (tt) | | 57.2 | | % |
-| function (5 mA) | -10 to 10 | -5.35 | -3.28 | 4.55 | mV |
-| noload_power (missed) | at most 1.0 (tt) | | 1.535 | | mW |
-| startup | at most 1000 | 350 | 185 | 425 | ns |
+| median_1ma | -10 to 10 | 2.82 | 3.77 | 3.57 | mV |
+| median_10ma | -10 to 10 | -0.58 | 1.74 | 3.22 | mV |
+| ripple_10ma (missed at fast) | at most 40 | 11.7 | 23.1 | 57.1 | mV |
+| efficiency_10ma | at least 50 | 59.1 | 59.1 | 56.3 | % |
+| undershoot | at most 80 | 41.1 | 32.9 | 37.6 | mV |
+| overshoot | at most 90 | 36.7 | 31.5 | 38.1 | mV |
+| loop_stability (missed at fast) | 0 | 0 | 0 | 2 | cycles |
+| ripple_10ma_stretch | at most 20 (tt) | | 23.1 | | mV |
+| efficiency_10ma_stretch | at least 60 (tt) | | 59.1 | | % |
+| function (5 mA) | -10 to 10 | -0.90 | -0.52 | 1.26 | mV |
+| noload_power | at most 1.0 (tt) | | 0.947 | | mW |
+| startup | at most 1000 | 355 | 185 | 305 | ns |
 | bias_startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | |
 | offset_target, lower, upper | -2 to 2 | -0.79 to 1.18 over the three comparators and corners | | | mV |
 | logic_bench, logic_reset | 0 | | 0, 0 | | |
-| phase_efficiency (dcm_phase) | at least 50 | 65.3 | 66.9 | 65.8 | % |
-| clamp_before_ready (own) | at most 0.1 | 0.044 | 0.018 | 0.028 | pC |
+| phase_efficiency (dcm_phase) | at least 50 | 66.1 | 67.4 | 66.2 | % |
+| clamp_before_ready (own) | at most 0.1 | 0.050 | 0.019 | 0.038 | pC |
 | clamp_sink_after_ready (own) | at most 0.1 | 0.00000000002 | 0.000000015 | 0.0000005 | pC |
-| band_1ma (own) | at most 40 | 14.3 | 10.2 | 6.9 | mV |
-| band_5ma (own, missed) | at most 40 | 36.0 | 30.2 | 53.0 | mV |
-| code_spread_regulate (own, pending) | at most 1 | 3 | 4 | 3 | steps |
-| code_spread_5ma (own, pending) | at most 1 | 4 | 4 | 1 | steps |
-| settled_before_1ma (own) | at least 0 | 122 | 57 | 67 | ns |
-| settled_before_10ma (own, missed) | at least 0 | -15 | -125 | -90 | ns |
-| latch_close_earliest, latest (own) | 1.33 to 2.2 | 2.09 | 1.61 | 1.33 | ns |
-| controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.53, 0.38 | | ns |
+| band_1ma (own) | at most 40 | 14.0 | 10.2 | 6.6 | mV |
+| band_5ma (own) | at most 40 | 25.0 | 28.9 | 31.1 | mV |
+| code_spread_regulate (own, pending) | at most 1 | 3 | 4 | 4 | steps |
+| code_spread_5ma (own, pending) | at most 1 | 3 | 4 | 3 | steps |
+| settled_before_1ma (own) | at least 0 | 122 | 57 | 22 | ns |
+| settled_before_10ma (own, missed) | at least 0 | 35 | -160 | -130 | ns |
+| latch_close_earliest, latest (own) | 1.33 to 2.2 | 2.06 | 1.61 | 1.35 | ns |
+| controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.51, 0.38 | | ns |
 | clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.8 | 7.8, 7.6 | 6.7, 6.7 | mA |
 | clamp at 1.71/1.89 V and -40/85 C (own) | 6 to 10 | 6.18 to 9.81 mA source, 6.27 to 9.43 mA sink over the three corners | | | mA |
 
-The regulate bench prints the recovery to within 10 mV (20 ns medians) of each event: 5, 70 and
-60 ns after READY (slow, tt, fast), and 165, 275 and 240 ns after the 1 to 10 mA step. The
-recovery after the 10 to 1 mA step does not fit the 100 ns left in the run at any corner, and is
-printed as failed. The offsets before calibration are reported only: their worst 3-sigma spread is
-16.9 mV (target), 20.1 mV (lower) and 17.7 mV (upper). The controller's share of the input power
-is OpenSTA's estimate from the run's own activity (0.21 mW at no load, 0.36 mW at 10 mA and tt),
-because the controller is RTL and its supply current is not simulated.
+The offsets before calibration are reported only: their worst 3-sigma spread is 16.9 mV
+(target), 20.1 mV (lower) and 17.7 mV (upper). The controller's share of the input power is
+OpenSTA's estimate from the run's own activity (0.16 mW at no load at tt), because the
+controller is RTL and its supply current is not simulated.
 
-The drawn phase costs the whole circuit power and loop margin against its schematic. At tt on the
-schematic phase (a run of the same benches before the layout key was set) the 10 mA band was
-20.6 mV and the no-load power 0.986 mW, with the controller of that run. The long clock lines of
-the drawn phase are the cause (`doc/failures.rst`, 5.6 and 5.7).
+At 10 mA the loop is bistable. In one state the codes carry the load, and in the other a full
+override every 40 ns does, with the codes near 1 (`doc/failures.rst`, 4.16). The one-sided hold
+of the codes after a full override keeps slow and tt out of that cycle, but at fast the CI run
+fell into it, while a run of the same netlist with a tighter truncation-error tolerance gave
+34.0 mV and no override cycle.
+
+The no-load power met its row once each idle phase stopped its core clock and the drawn phase's
+clock lines were shortened and spaced (`doc/failures.rst`, 5.7). The schematic phase gave
+0.986 mW before the drawn phase, and the first drawn phase 1.535 mW.
 
 The rows of the stock flow (violations and slacks) and the model's agreement with the transistors
 are not measured yet, and stand in `signoff/pending` with the parts that are not built.
 
-The regulate bench at each corner is plotted below (`scripts/plot_regulate.py` made it from the
-same run): 1 mA, a step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the
-target and the window thresholds. The drawn phase is shown after it.
+The regulate bench plot below (`scripts/plot_regulate.py`) comes from the same CI run: 1 mA, a
+step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the target and the window thresholds. The drawn phase is
+shown after it.
 
 ![regulate bench](doc/regulate.png)
 
@@ -132,27 +136,28 @@ The block budgets below are not met. None of them is a row of the specification.
 | trim range at fast | 4 sigma | 3.98 sigma (step 1.45 mV, pooled sigma 5.63 mV) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
-| CI's whole work | 200 core-minutes | 303 core-minutes |
+| CI's whole work | 200 core-minutes | 340 core-minutes, on a shared machine |
 
 ## 4. Run Cost
 
-The whole circuit holds 1,002 MOSFETs, 173 in each extracted phase, and 128 MIM units and 834
-capacitors in each extracted phase. The figures below are ngspice's own counts from the same CI
-run, one thread a run, eight runs at a time on eight cores.
+The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
+capacitors in each extracted phase. The figures below are ngspice's own counts from the CI run
+of 8230f29, one thread a run. For its first 15 minutes the machine also ran six other
+simulations, so its CPU figures are high by an amount that was not measured.
 
 | Bench | Simulated | Time points a us | CPU (s), slow / tt / fast |
 |---|---|---|---|
-| regulate | 0.90 us | 72,000 to 76,000 | 2065 / 1916 / 1949 |
-| startup | 0.60 us | 75,000 to 81,000 | 1460 / 1343 / 1341 |
-| steady, 5 mA | 0.45 us | 69,000 to 74,000 | 1007 / 957 / 963 |
-| steady, no load | 0.45 us | 57,000 | 805 (tt) |
+| regulate | 0.90 us | 53,600 to 56,900 | 2033 / 1958 / 1928 |
+| startup | 0.60 us | 56,800 to 61,100 | 1456 / 1391 / 1344 |
+| steady, 5 mA | 0.45 us | 51,300 to 56,100 | 999 / 977 / 918 |
+| steady, no load | 0.45 us | 37,200 | 716 (tt) |
 
-A time point costs about 30 ms, and a simulated microsecond about 37 minutes. The whole-circuit
-benches take 230 core-minutes, and the whole CI run 303 core-minutes (46 minutes of wall time on
-eight cores), against 200. That does not fit CI's 120 minutes on a machine of two cores. The
-first cut took 17 minutes a simulated microsecond at about 50,000 time points. The drawn phase
-costs about 15% a time point, and the rest of the rise came with the controller and the
-comparator changes.
+The benches set xtrtol to 2, because ngspice cuts trtol to 1 in a deck with XSPICE bridges
+(`doc/failures.rst`, 2.5). That cut the time points by about a quarter, and in runs side by side
+the CPU of the regulate and startup benches at tt by 18%. The whole CI run took 340 core-minutes
+(53 minutes of wall time on eight cores) against 200, which does not fit CI's 120 minutes on a
+machine of two cores. The 30 offset runs take about 67 of them (22 CPU minutes for the 10
+samples of one corner).
 
 The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
