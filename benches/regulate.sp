@@ -30,7 +30,9 @@ iload      load 0 pwl(0 1m 450n 1m 460n 10m 800n 10m 810n 1m)
 
 * The XSPICE bridges make ngspice cut trtol to 1, which xtrtol sets back.
 * At 2 the regulate and startup runs at tt moved no figure by more than
-* 0.03 mV or 0.02 points against 1, at 18% less CPU.
+* 0.03 mV or 0.02 points against 1, at 18% less CPU. At fast, 2 moved the
+* regulate run into the bistable 10 mA cycle that 1 had escaped
+* (doc/failures.rst 2.5 and 4.16).
 .control
 set num_threads=1
 set xtrtol=2

@@ -139,7 +139,9 @@ added D1 to D3. The table below gives each finding in the same form as above.
        cycle at 10 mA, and a one-sided hold of the codes after a full-scale override now keeps
        them out of it (4.16).
      - The project's own rows code_spread_regulate and code_spread_5ma (on the pending list),
-       band_1ma, band_5ma, settled_before_1ma and settled_before_10ma at every corner.
+       band_1ma, band_5ma, settled_before_1ma and settled_before_10ma at every corner, and the
+       record of ``make long-runs`` (``doc/long_runs.txt``), whose fast 5 mA windows reach
+       44.3 to 56.8 mV (``doc/failures.rst``, 4.17, on the pending list).
    * - C3
      - The StrongARM departure rested on an argument, and the three static tails cost 0.27 mW of
        the no-load budget.
@@ -165,8 +167,10 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - The trim step was 1.47 to 2.10 mV at fast, and calibrated offsets reached 1.86 mV.
      - margin
      - The trim reference mirrors the bias diode with its own finger width, so its current holds
-       over process: the step is 1.10, 1.24 and 1.45 mV at slow, tt and fast. The range at fast is
-       3.98 sigma of the pooled pre-calibration offset, short of 4, and stands on the pending list.
+       over process: the step is 1.10, 1.24 and 1.45 mV at slow, tt and fast. At fast the codes
+       reach 21.8 and 23.2 mV either side of code 16, while the 30 pre-calibration offsets of the
+       CI run of 8230f29 have a mean of -2.4 mV and an sd of 5.9 mV, so the range is short of 4
+       sigma and stands on the pending list.
      - The offset rows at three corners (calibrated offsets within -0.79 to 1.18 mV), and the trim
        step printed by the offset bench.
    * - D1

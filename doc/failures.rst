@@ -75,6 +75,16 @@ run), its cause and its fix.
    not kept. Note that at 2 the regulate run at fast fell into the override-fed cycle of 4.16,
    which the run at 1 had escaped, so xtrtol moves which side of that bistable loop a run lands on.
 
+2.6 Offset bench with larger time steps
+   To cut CI's cost, the offset bench was run with a 100 ps instead of a 20 ps print step (which
+   also caps ngspice's step) and xtrtol 2 (``signoff sim ... offset``, all 30 samples). The time
+   points fell from 28,100 to 13,000 a run and the CPU by about 45%, and the pre-calibration trip
+   points moved by at most 0.02 mV, but 17 of the 90 calibrated offsets ended beyond 1.5 mV and 8
+   beyond the 2 mV limit (-2.53 mV worst), against none beyond 1.5 mV at 20 ps in the CI run of
+   8230f29. Cause: the calibration's last decisions are taken within a step of the trip point,
+   and the coarser steps changed how the latch regenerates from such small inputs. Not kept: the
+   bench stays at 20 ps and xtrtol 1.
+
 3. Comparators, Bias and Clamp
 ------------------------------
 
@@ -176,7 +186,10 @@ run), its cause and its fix.
    31 steps of at most 1.5 mV reach only 23.25 mV, or 4.0 sigma. A 2% larger trim reference
    (XMBR w = 4.5 um) gave a mean fitted step of 1.53 mV at fast (1.40 to 1.71 mV by sample), over
    the 1.5 mV limit, and was taken back. Not fixed: the range needs a smaller offset, which means
-   a larger input pair, and the step is left at 1.10 / 1.24 / 1.45 mV (comparator_trim.sp).
+   a larger input pair, and the step is left at 1.10 / 1.24 / 1.45 mV (comparator_trim.sp). The
+   30 pre-calibration offsets at fast in the CI run of 8230f29 also have a mean of -2.4 mV (sd
+   5.9 mV), so mean +- 4 sd spans -26.1 to +21.3 mV against a reach of 21.8 and 23.2 mV either
+   side of code 16.
 
 4. Controller
 -------------
@@ -296,6 +309,16 @@ run), its cause and its fix.
    after the step to 10 mA still takes 310 to 330 ns at tt and fast. Not fixed at fast: the CI
    run of 8230f29, whose benches set xtrtol to 2, fell into the cycle at fast again (57.1 mV and
    two override cycles), so the bistability at the largest unit charge remains.
+
+4.17 Band at 5 mA over 40 mV at fast in the long runs
+   ``make long-runs`` (1.5 us at 5 and 10 mA at every corner, ``doc/long_runs.txt``) gave bands of
+   44.3 to 56.8 mV in four of the six settled 200 ns windows at fast and 5 mA, while the steady
+   bench's 0.45 us run reads 31.1 mV in its one window. Only the window from 1100 to 1300 ns held
+   an override (one full, one zero), so in the other three the band comes from the code steps
+   alone, with the codes two steps apart and the unit charge at its largest. At tt the 5 mA windows reach 39.4 mV, and at tt and 10 mA the codes drift 10
+   to 11 steps apart (one or two phases carry the load) with a 16 mV band. Not fixed: the fixes
+   tried for the code spread (4.8, 4.9, 4.13) rang, and the band_5ma row, read in the steady
+   bench's window, passes, so the miss is listed under its own key.
 
 5. Layout
 ---------

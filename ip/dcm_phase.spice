@@ -79,6 +79,9 @@ XI8     i3       hold3    vin      vin   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 n
 * ------------------------------------------------------------------------------
 * Transparent while clk is low and phi2 is high. Closing follows the clock edge,
 * ahead of phi2 and phi1, and opening waits for phi2 after phi1 has fallen.
+* In an idle phase phi2 stays high, so the latches open on the falling clock
+* edge itself. That only lengthens their transparent time: they still hold
+* the word present when the rising edge closes them.
 * The gate lines reach only the four latches beside it (about 50 fF extracted),
 * so the gate and its inverter are two fingers wide.
 

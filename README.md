@@ -133,7 +133,7 @@ The block budgets below are not met. None of them is a row of the specification.
 |---|---|---|
 | comparator decision after the CLK falling edge, slow | 1.5 ns | 2.22 ns with 2 mV overdrive and the controller's pins (block bench, schematic) |
 | comparators, no load, tt | 0.2 mW for three, 0.08 mW for their trims | 0.49 mW for three with trims (block bench, schematic) |
-| trim range at fast | 4 sigma | 3.98 sigma (step 1.45 mV, pooled sigma 5.63 mV) |
+| trim range at fast | 4 sigma | 21.8 and 23.2 mV either side of code 16 (step 1.45 mV), against -2.4 mV mean +- 4 x 5.9 mV sd of the 30 pre-calibration offsets (CI run of 8230f29) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
 | CI's whole work | 200 core-minutes | 340 core-minutes, on a shared machine |
@@ -187,8 +187,12 @@ make check
 ```
 
 The 1.5 us steady runs at 5 and 10 mA at every corner, with the band of every 200 ns window, are
-run by `make long-runs` (six runs of more than 48 CPU minutes each), which writes
-`doc/long_runs.txt`. Their record of the present design is not made yet.
+run by `make long-runs` (six runs of 47 to 54 CPU minutes each, one thread a run), which writes
+`doc/long_runs.txt`. Its record of the present design (extracted phase, commit 5083dbc's
+circuits) shows what the steady bench's one window does not: at fast and 5 mA four of the six
+settled windows have bands of 44.3 to 56.8 mV, over the 40 mV of band_5ma, and at tt and 10 mA
+the phase codes drift up to 11 steps apart (`doc/failures.rst`, 4.17). Both stand in
+`signoff/pending`.
 
 ## 6. Files
 
