@@ -85,6 +85,18 @@ run), its cause and its fix.
    and the coarser steps changed how the latch regenerates from such small inputs. Not kept: the
    bench stays at 20 ps and xtrtol 1.
 
+2.7 Results at fast changed between builds of the same layout
+   The CI run of 137aa5f gave 53.1 mV of ripple at 10 mA and no recovery within 10 mV after READY
+   at fast, where the run of 8230f29 had given 57.1 mV and 22 ns, with the same circuits and
+   benches. Two 300 ns regulate runs at fast from the same build were identical to the last
+   byte, and a run from another build parted from them by up to 7.6 mV from 227 ns on. Cause:
+   Magic wrote the 884 coupling capacitors of the same drawn phase in another order from one
+   extraction to the next, with three values moved in the sixth digit, so ngspice numbered the
+   nodes differently and the round-off differed, and the bistable loop at fast (4.16) took that
+   up. Fix: ``layout/canonical_caps.py`` sorts the capacitors by their node pair and rounds them
+   to four significant digits after each extraction, and two extractions now give the same file.
+   The figures at fast remain one draw of a bistable loop.
+
 3. Comparators, Bias and Clamp
 ------------------------------
 
