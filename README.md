@@ -39,43 +39,44 @@ block is its schematic with junction areas and estimated wire loads. The limits 
 specification's, and the project's own rows are marked. Rows that are not met are listed in
 `signoff/pending`.
 
-All figures come from the CI run of commit 8230f29 (`bash .ci/run` on a clean clone, 2026-12-21,
-`signoff run signoff/regulator.toml`, verdict SIGNOFF FAIL, because three rows did not match the
-pending list of that commit: ripple_10ma and loop_stability missed at fast, and band_5ma was met
-everywhere). The next commit lists the first two and drops the third, and it was not run through
-the whole of CI. The controller runs as RTL in d_cosim. The offset rows give the range of 10
-fixed-seed mismatch samples at each corner.
+All figures come from the CI run of commit aa37b31 (`bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-21, 50 minutes, exit 0), in which `signoff run signoff/regulator.toml` ended SIGNOFF
+OPEN with every failing row on the pending list. The controller runs as RTL in d_cosim. The offset
+rows give the range of 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
-| median_1ma | -10 to 10 | 2.82 | 3.77 | 3.57 | mV |
-| median_10ma | -10 to 10 | -0.58 | 1.74 | 3.22 | mV |
-| ripple_10ma (missed at fast) | at most 40 | 11.7 | 23.1 | 57.1 | mV |
+| median_1ma | -10 to 10 | 2.82 | 3.76 | 3.58 | mV |
+| median_10ma | -10 to 10 | -0.55 | 1.72 | 3.23 | mV |
+| ripple_10ma (missed at fast) | at most 40 | 11.8 | 23.1 | 57.0 | mV |
 | efficiency_10ma | at least 50 | 59.1 | 59.1 | 56.3 | % |
 | undershoot | at most 80 | 41.1 | 32.9 | 37.6 | mV |
 | overshoot | at most 90 | 36.7 | 31.5 | 38.1 | mV |
 | loop_stability (missed at fast) | 0 | 0 | 0 | 2 | cycles |
 | ripple_10ma_stretch | at most 20 (tt) | | 23.1 | | mV |
 | efficiency_10ma_stretch | at least 60 (tt) | | 59.1 | | % |
-| function (5 mA) | -10 to 10 | -0.90 | -0.52 | 1.26 | mV |
-| noload_power | at most 1.0 (tt) | | 0.947 | | mW |
-| startup | at most 1000 | 355 | 185 | 305 | ns |
+| function (5 mA) | -10 to 10 | -0.88 | -0.51 | 1.30 | mV |
+| noload_power | at most 1.0 (tt) | | 0.946 | | mW |
+| startup | at most 1000 | 285 | 185 | 215 | ns |
 | bias_startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | |
 | offset_target, lower, upper | -2 to 2 | -0.79 to 1.18 over the three comparators and corners | | | mV |
 | logic_bench, logic_reset | 0 | | 0, 0 | | |
 | phase_efficiency (dcm_phase) | at least 50 | 66.1 | 67.4 | 66.2 | % |
-| clamp_before_ready (own) | at most 0.1 | 0.050 | 0.019 | 0.038 | pC |
+| clamp_before_ready (own) | at most 0.1 | 0.054 | 0.015 | 0.033 | pC |
 | clamp_sink_after_ready (own) | at most 0.1 | 0.00000000002 | 0.000000015 | 0.0000005 | pC |
 | band_1ma (own) | at most 40 | 14.0 | 10.2 | 6.6 | mV |
-| band_5ma (own) | at most 40 | 25.0 | 28.9 | 31.1 | mV |
+| band_5ma (own) | at most 40 | 24.9 | 28.9 | 31.1 | mV |
 | code_spread_regulate (own, pending) | at most 1 | 3 | 4 | 4 | steps |
 | code_spread_5ma (own, pending) | at most 1 | 3 | 4 | 3 | steps |
 | settled_before_1ma (own) | at least 0 | 122 | 57 | 22 | ns |
 | settled_before_10ma (own, missed) | at least 0 | 35 | -160 | -130 | ns |
 | latch_close_earliest, latest (own) | 1.33 to 2.2 | 2.06 | 1.61 | 1.35 | ns |
 | controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.51, 0.38 | | ns |
-| clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.8 | 7.8, 7.6 | 6.7, 6.7 | mA |
+| clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.7 | 7.8, 7.6 | 6.7, 6.7 | mA |
 | clamp at 1.71/1.89 V and -40/85 C (own) | 6 to 10 | 6.18 to 9.81 mA source, 6.27 to 9.43 mA sink over the three corners | | | mA |
+
+The band_5ma row reads the steady bench's one window. The 1.5 us runs of `make long-runs` show
+wider bands at fast (section 5).
 
 The offsets before calibration are reported only: their worst 3-sigma spread is 16.9 mV
 (target), 20.1 mV (lower) and 17.7 mV (upper). The controller's share of the input power is
@@ -86,7 +87,9 @@ At 10 mA the loop is bistable. In one state the codes carry the load, and in the
 override every 40 ns does, with the codes near 1 (`doc/failures.rst`, 4.16). The one-sided hold
 of the codes after a full override keeps slow and tt out of that cycle, but at fast the CI run
 fell into it, while a run of the same netlist with a tighter truncation-error tolerance gave
-34.0 mV and no override cycle.
+34.0 mV and no override cycle. The loop at fast is sensitive enough that a change of capacitor
+order in the extracted netlist moved its figures, so the extraction's capacitors are now sorted
+and rounded and every build gives the same result (`doc/failures.rst`, 2.7).
 
 The no-load power met its row once each idle phase stopped its core clock and the drawn phase's
 clock lines were shortened and spaced (`doc/failures.rst`, 5.7). The schematic phase gave
@@ -133,31 +136,34 @@ The block budgets below are not met. None of them is a row of the specification.
 |---|---|---|
 | comparator decision after the CLK falling edge, slow | 1.5 ns | 2.22 ns with 2 mV overdrive and the controller's pins (block bench, schematic) |
 | comparators, no load, tt | 0.2 mW for three, 0.08 mW for their trims | 0.49 mW for three with trims (block bench, schematic) |
-| trim range at fast | 4 sigma | 21.8 and 23.2 mV either side of code 16 (step 1.45 mV), against -2.4 mV mean +- 4 x 5.9 mV sd of the 30 pre-calibration offsets (CI run of 8230f29) |
+| trim range at fast | 4 sigma | 21.8 and 23.2 mV either side of code 16 (step 1.45 mV), against -2.4 mV mean +- 4 x 5.9 mV sd of the 30 pre-calibration offsets (CI run of aa37b31) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
-| CI's whole work | 200 core-minutes | 340 core-minutes, on a shared machine |
+| CI's whole work | 200 core-minutes | 226 to 319 core-minutes of ngspice in two CI runs of the same benches |
 
 ## 4. Run Cost
 
 The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
 capacitors in each extracted phase. The figures below are ngspice's own counts from the CI run
-of 8230f29, one thread a run. For its first 15 minutes the machine also ran six other
-simulations, so its CPU figures are high by an amount that was not measured.
+of aa37b31, one thread a run, with eight runs sharing the machine's eight cores.
 
 | Bench | Simulated | Time points a us | CPU (s), slow / tt / fast |
 |---|---|---|---|
-| regulate | 0.90 us | 53,600 to 56,900 | 2033 / 1958 / 1928 |
-| startup | 0.60 us | 56,800 to 61,100 | 1456 / 1391 / 1344 |
-| steady, 5 mA | 0.45 us | 51,300 to 56,100 | 999 / 977 / 918 |
-| steady, no load | 0.45 us | 37,200 | 716 (tt) |
+| regulate | 0.90 us | 53,500 to 57,000 | 1991 / 1943 / 1899 |
+| startup | 0.60 us | 56,900 to 61,300 | 1423 / 1419 / 1338 |
+| steady, 5 mA | 0.45 us | 51,500 to 56,200 | 1007 / 993 / 944 |
+| steady, no load | 0.45 us | 37,800 | 713 (tt) |
 
 The benches set xtrtol to 2, because ngspice cuts trtol to 1 in a deck with XSPICE bridges
 (`doc/failures.rst`, 2.5). That cut the time points by about a quarter, and in runs side by side
-the CPU of the regulate and startup benches at tt by 18%. The whole CI run took 340 core-minutes
-(53 minutes of wall time on eight cores) against 200, which does not fit CI's 120 minutes on a
-machine of two cores. The 30 offset runs take about 67 of them (22 CPU minutes for the 10
-samples of one corner).
+the CPU of the regulate and startup benches at tt by 18%. The ngspice runs of that CI run sum to
+319 core-minutes (89 of them in the 30 offset runs), and the whole run took 50 minutes of wall
+time on eight cores. Magic, KLayout, netgen, Yosys and OpenSTA add a few core-minutes that were
+not summed. The CI run of 137aa5f an hour earlier, with the same benches, summed to 226
+core-minutes in 37 minutes, so the figures move by about 40% with the machine's load. Either is
+over the 200 core-minutes that fit CI's 120 minutes on a machine of two cores. Larger time steps
+in the offset bench halved its cost but moved calibrated offsets past their limit
+(`doc/failures.rst`, 2.6).
 
 The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
@@ -188,8 +194,9 @@ make check
 
 The 1.5 us steady runs at 5 and 10 mA at every corner, with the band of every 200 ns window, are
 run by `make long-runs` (six runs of 47 to 54 CPU minutes each, one thread a run), which writes
-`doc/long_runs.txt`. Its record of the present design (extracted phase, commit 5083dbc's
-circuits) shows what the steady bench's one window does not: at fast and 5 mA four of the six
+`doc/long_runs.txt`. Its record of the present circuits (extracted phase, made at commit 5083dbc,
+before the extracted capacitors were sorted, so at fast it is another draw of the bistable loop)
+shows what the steady bench's one window does not: at fast and 5 mA four of the six
 settled windows have bands of 44.3 to 56.8 mV, over the 40 mV of band_5ma, and at tt and 10 mA
 the phase codes drift up to 11 steps apart (`doc/failures.rst`, 4.17). Both stand in
 `signoff/pending`.
