@@ -1,19 +1,15 @@
 # ------------------------------------------------------------------------------
 # test_canonical_caps.py  --  known answers of the capacitor rewrite
 # ------------------------------------------------------------------------------
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT   = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "canonical_caps.py"
-
-spec = importlib.util.spec_from_file_location("canonical_caps", SCRIPT)
-canonical_caps = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(canonical_caps)
+SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "canonical_caps.py"
+sys.path.insert(0, str(SCRIPT.parent))
+import canonical_caps  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Fixtures
