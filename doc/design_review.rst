@@ -185,8 +185,11 @@ added D1 to D3. The table below gives each finding in the same form as above.
    * - D2
      - One charge packet a phase turn cannot model the ripple within 25%.
      - serious
-     - Not built yet: the real-number model is listed in ``signoff/pending``.
-     - The model's agreement goals, when the model is built.
+     - The model under ``model/`` keeps each cell's flying-capacitor voltage as a state, with
+       series and parallel halves through their switch resistances from the switching instants
+       of the drawn phase. Every code held at 10 at slow and 10 mA gave a band of 3.2 mV in the
+       model against 2.9 mV on transistors (``doc/model_agreement.txt``).
+     - The held and forced agreement runs (``make model-agreement``) and the model goals.
    * - D3
      - Zero slack before placement leaves negative slack after the stock flow's port buffers and
        derate.
@@ -194,3 +197,94 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - As C4, with the latch close credited as a negative output delay from its earliest measured
        value at fast, not as a generated clock.
      - The project's own row controller_setup_slack; later the flow's slack rows.
+
+3. Review of the Drawn Phase and of the Loop Revision
+-----------------------------------------------------
+
+The drawn design was traced cycle by cycle from its CI runs and from four trial laws run on its
+regulate bench, which added E1 to E5. A reading of the revised plan by charge-balance arithmetic
+added F1 to F4. The table below gives each finding in the same form as above. E4, E5 and F4 are
+covered here, and the others by the loop of the next revision, for which the model and its
+records are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The window law integrates every decision, so the code and the output capacitance form a
+       lossless oscillator. At fast the sum of the codes ramped from 13 to 22 and back with a
+       90 ns period and the band at 10 mA was 57.0 mV with two override cycles.
+     - serious
+     - Open. One total code with a proportional step that the total does not keep, sized on the
+       model. The trial law of the finding is ``model/trial_law.patch``, applied to a copy of the
+       controller by the model's runner.
+     - Rows ripple_10ma, loop_stability, code_spread_regulate, code_spread_5ma, band_5ma and
+       settled_before_10ma, ``make long-runs``, and the model's loop row model_loop.
+   * - E2
+     - Each packet lands after the sample that should see it: VOUT is lowest 2.6, 3.3 and 4.4 ns
+       after the controller's rising edge at fast, tt and slow, while the comparators sample at
+       2.5 ns.
+     - serious
+     - Open. The model takes the instants from block runs (series on 2.72, 3.32 and 4.36 ns
+       after the phase clock, sampling 0.48 to 0.66 ns after the falling edge), and its folded
+       packets put the minimum within 0.1 ns of the transistors' at every corner.
+     - The model's block runs and its agreement runs; the next revision's placement of the
+       instants.
+   * - E3
+     - One threshold crossing commits more charge than the window: at READY at fast two phases
+       were forced to 15 with the source clamp and VOUT rose to 787 mV.
+     - serious
+     - Open. The model reproduces the peak (34.9 to 90.2 mV over its start states and delays at
+       fast, transistors 87 mV). Note that the bench's load capacitor was 0.2 nF and not the
+       specification's 2 nF (``doc/failures.rst`` 2.8), so the output held about 2.2 nF where
+       the budget counted 4 nF.
+     - Rows undershoot, overshoot, loop_stability and startup, and the READY peak of the model's
+       spread record.
+   * - E4
+     - No model predicted the transistors' loop: the charge-balance plant gave 13.2 mV and a code
+       spread of 15 at fast and 10 mA where the transistors gave 57.0 mV.
+     - serious
+     - The real-number model of ``model/``, with its parameters from block runs of the
+       extracted phase and the schematic blocks at each corner (``model`` bench), replaces the
+       plant in the controller's bench. Its loop checks (band over 25 mV, code spread over one,
+       an override in a steady window) fail the landed law at every corner, a listed miss.
+     - The held and forced agreement runs, the closed-loop spread record, the model goals and
+       the project's own row model_loop.
+   * - E5
+     - CI's ngspice work was 226 to 330 core-minutes against 200, which does not fit a machine of
+       two cores.
+     - serious
+     - See the README's run-cost table for the CI run that it names.
+     - The README's run-cost table.
+   * - F1
+     - At fast and 1 mA a forced phase, a clamp cycle and three phases in flight carry VOUT from
+       660 to about 726 mV.
+     - serious
+     - Open, for the next revision's override budget.
+     - The READY peak row of the next revision and the model's margin sweep.
+   * - F2
+     - A 25 mV bound cannot hold through a 9 mA load step with 10 ns edges.
+     - serious
+     - The 25 mV bound applies after READY only; the steps keep the undershoot and overshoot
+       rows.
+     - Rows undershoot and overshoot, and the periodic steps of ``make model-records``.
+   * - F3
+     - A proportional step added to the total before it is shared gives full gain or none.
+     - serious
+     - Open, for the next revision's law.
+     - The controller's bench around the model, whose self-checks compare every word with its
+       code.
+   * - F4
+     - A closed loop with two states cannot validate the model.
+     - serious
+     - The model is compared first with open-loop transistor runs that have one state (codes
+       held, and a fixed forced decision sequence through the controller), then the closed-loop
+       transistor figures of the landed and trial laws are placed in the model's spread over two
+       start voltages and the switching delay moved by 1 ns either way.
+     - ``make model-agreement`` and ``doc/model_agreement.txt``.

@@ -97,6 +97,23 @@ run), its cause and its fix.
    to four significant digits after each extraction, and two extractions now give the same file.
    The figures at fast remain one draw of a bistable loop.
 
+2.8 Bench load capacitor a tenth of the specification's
+   The model's block run of the output capacitance (``model/blocks/cout.sp``) measured 0.70 pF for
+   one 10 x 10 um nfet_01v8 gate at 0.7 V and tt, so the bench's 285 devices gave 0.20 nF, not the
+   specification's 2 nF. Cause: the fixture's comment multiplied 285 squares of 100 um2 by
+   7.03 fF/um2 and wrote 2.0 nF for 0.20 nF. Every whole-circuit figure up to the CI run of
+   321ecad, and findings E1 to E3, were taken on about 2.2 nF of output capacitance where the
+   plan counted 4 nF. Fix: 2857 devices in ``benches/fixture.sp``. The model's agreement runs
+   keep 285 devices, so that they stay comparable with the transistor loop figures of E1 and E3.
+
+2.9 Time reversals in the forced-decision run
+   The first open-loop run of the controller with a forced decision sequence
+   (``model/agreement/forced.sp``) printed "time reversal in Icarus Shim VPI" from 278 ns on,
+   first with the decisions delayed inside the logic and then with a strobe source of their own.
+   Cause: the co-simulation advanced Icarus to an event that ngspice then stepped back over.
+   Fix: the forced decisions change at the controller's rising clock edge, an input event that
+   the regulator's own benches also use, and the run finished without the error.
+
 3. Comparators, Bias and Clamp
 ------------------------------
 
@@ -387,3 +404,31 @@ run), its cause and its fix.
    fast, against the SDC's credit of 1.33 ns. Cause: the gate lines lost four fifths of their
    load. Fix: the latch gate at two fingers (1.21 ns) and the delay stages at L = 0.75 um, for
    1.35 / 1.61 / 2.06 ns at fast, tt and slow.
+
+6. Model
+--------
+
+6.1 Switch resistance from the current's decay gave packets too large
+   The block runs of the extracted phase give a slow rise of each half's current, so a fit of
+   the flying capacitance and switch resistance to the charge and the decay (11.2 pF and 247 ohm
+   at tt) made the model's packets 14% too large at tt and 60% at slow against the held-code
+   transistor runs. Fix: the fit to the charge and the peak of each half (12.0 pF and 299 ohm at
+   tt), which gave the held runs within 4% at tt and fast and 14% at slow. The decay fit is still
+   printed by the model bench.
+
+6.2 Open-loop band with forced decisions low at tt
+   With the forced decision sequence at tt the model's band was 8.6 mV against the transistors'
+   11.5 mV, and its median 16 mV higher, while the same run at fast agreed within 3% and the held
+   codes at tt within 4%. The codes and latched words of the model and of the transistor run's
+   controller dump were equal at every edge. Tried: words latched one step earlier (no change,
+   0.3 mV), and held codes 6 and 8 on transistors (medians 700.7 and 747.2 mV against the model's
+   701.4 and 751.1 mV, so the charge per code holds). The transistors answer a word change with
+   about twice the model's step of VOUT, and that dynamic is not found yet. It stays a listed
+   gap of the agreement (``doc/model_agreement.txt``).
+
+6.3 Packets 14% too large at slow
+   At slow the model's held-code band and folded packet are 3.2 mV against 2.9 mV on
+   transistors, and the landed law's 10 mA band on transistors (11.8 mV) lies just under the
+   model's spread (13.3 to 31.3 mV). The fit of 6.1 was the first attempt, and the fit to the
+   decay the second (60% too large). The switches of the drawn phase turn on over about a
+   nanosecond at slow, which the model's step-on switch does not carry; it stays a listed gap.

@@ -45,7 +45,6 @@ compile() {
         || { cat "$build/$top.compile.log" >&2; fail_to_run "$top does not compile"; }
 }
 
-compile plant_test       "$tests/dcm_plant.sv" "$tests/plant_test.sv"
 compile calibration_test "$tests/dcm_plant.sv" "$tests/calibration_test.sv"
 compile park_test        "$tests/dcm_plant.sv" "$tests/park_test.sv"
 compile override_test    "$tests/override_test.sv"
@@ -71,13 +70,19 @@ simulate() {
     grep -E '^(plant |calibration case|park drop|override:|.*FAIL)' "$log"
 }
 
-for corner in tt slow fast; do
-    for load in 1 5 10; do
-        log=$build/plant_${corner}_${load}.log
-        simulate "$log" plant_test.vvp "+corner=$corner" "+load=$load"
-        failures=$((failures + $(figure plant_failures "$log")))
+# Around the model at each corner's parameters, 1 to 10 mA. The self-checks
+# count into failures, the loop checks into a figure of their own.
+loop_failures=0
+if [ -z "${defines[*]}" ]; then
+    for corner in tt slow fast; do
+        log=$build/model_${corner}.log
+        python3 "$root/model/records.py" checks --params "$root/model/params/$corner.txt" \
+            --work "$build/model" --jobs 4 > "$log" 2>&1 || { cat "$log" >&2; fail_to_run "the model run at $corner failed"; }
+        grep -E '^ +[0-9]+ ' "$log" | sed "s/^/model $corner /"
+        failures=$((failures + $(figure check_failures "$log")))
+        loop_failures=$((loop_failures + $(figure loop_failures "$log")))
     done
-done
+fi
 
 simulate "$build/calibration_test.log" calibration_test.vvp
 failures=$((failures + $(figure calibration_failures "$build/calibration_test.log")))
@@ -117,6 +122,7 @@ fi
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
 if [ -z "${defines[*]}" ]; then
+    echo "loop_failures = $loop_failures"
     echo "setup_slack_slow_ns = $setup"
     echo "hold_slack_slow_ns = $hold"
 fi
