@@ -48,9 +48,9 @@ vmeas_en   en_pin    en      0
 * ------------------------------------------------------------------------------
 * Regulator and its 2.0 nF load capacitor
 * ------------------------------------------------------------------------------
-* nfet_01v8 gate capacitance is 7.03 fF/um2 at 0.7 V and tt, so 285 squares of
-* 10 um give 2.0 nF.
+* nfet_01v8 gate capacitance is 7.0 fF/um2 at 0.7 V and tt, 0.70 pF for one
+* 10 x 10 um device (model/blocks/cout.sp), so 2857 devices give 2.0 nF.
 
 xdut       vin 0 vout clk en vref vrefl vrefh ready dcm_regulator
-xcload     0 vout 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 m=285
+xcload     0 vout 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 m=2857
 cw_ready   ready 0 50f

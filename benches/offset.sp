@@ -45,8 +45,9 @@ rref_u   ref_u_src ref_upper  1k
 * ------------------------------------------------------------------------------
 * Every input follows its own reference plus one common sweep: -25 to +25 mV
 * before calibration (2.1 mV a decision), held during calibration, then
-* -5 to +5 mV at 0.25 mV a decision.
-vsweep   sweep 0 pwl(0 -25m 40n -25m 160n 25m 165n -6m 250n -5m 450n 5m 460n 5m)
+* -5 to +3.25 mV at 0.25 mV a decision. The run ends with the sweep, so a
+* calibrated trip point above +3 mV fails its measure.
+vsweep   sweep 0 pwl(0 -25m 40n -25m 160n 25m 165n -6m 250n -5m 415n 3.25m)
 esig_t   sig_t_src 0 vol='0.700 + v(sweep)'
 esig_l   sig_l_src 0 vol='0.675 + v(sweep)'
 esig_u   sig_u_src 0 vol='0.725 + v(sweep)'
@@ -108,7 +109,11 @@ save v(level) v(above_target) v(above_lower) v(above_upper) v(sweep)
 +    v(inp_target) v(ref_target) v(inp_lower) v(ref_lower) v(inp_upper) v(ref_upper)
 +    v(tt4) v(tt3) v(tt2) v(tt1) v(tt0) v(tl4) v(tl3) v(tl2) v(tl1) v(tl0)
 +    v(tu4) v(tu3) v(tu2) v(tu1) v(tu0)
-tran 20p 460n
+* A 40 ps step in place of 20 ps, with trtol left as ngspice sets it, moved no
+* calibrated offset of the 30 samples by more than 0.04 mV and no trim code,
+* and cut the time points by a quarter. One pre-calibration trip point at fast
+* moved by one decision (2.0 mV), as it did at 30 ps.
+tran 40p 415n
 
 * supply level from a probe, sweep rates as set in vsweep
 meas tran supply_level find v(level) at=1n
@@ -131,9 +136,9 @@ meas tran in_pre_u find v(inp_upper)  at=$&at_pre_u
 meas tran rf_pre_u find v(ref_upper)  at=$&at_pre_u
 
 * after calibration
-meas tran cross_cal_t when v(above_target)=$&half rise=1 from=265n to=455n
-meas tran cross_cal_l when v(above_lower)=$&half  rise=1 from=265n to=455n
-meas tran cross_cal_u when v(above_upper)=$&half  rise=1 from=265n to=455n
+meas tran cross_cal_t when v(above_target)=$&half rise=1 from=265n to=415n
+meas tran cross_cal_l when v(above_lower)=$&half  rise=1 from=265n to=415n
+meas tran cross_cal_u when v(above_upper)=$&half  rise=1 from=265n to=415n
 let at_cal_t = cross_cal_t - 1n
 let at_cal_l = cross_cal_l - 1n
 let at_cal_u = cross_cal_u - 1n
@@ -145,21 +150,21 @@ meas tran in_cal_u find v(inp_upper)  at=$&at_cal_u
 meas tran rf_cal_u find v(ref_upper)  at=$&at_cal_u
 
 * calibrated codes
-meas tran code_t4 find v(tt4) at=455n
-meas tran code_t3 find v(tt3) at=455n
-meas tran code_t2 find v(tt2) at=455n
-meas tran code_t1 find v(tt1) at=455n
-meas tran code_t0 find v(tt0) at=455n
-meas tran code_l4 find v(tl4) at=455n
-meas tran code_l3 find v(tl3) at=455n
-meas tran code_l2 find v(tl2) at=455n
-meas tran code_l1 find v(tl1) at=455n
-meas tran code_l0 find v(tl0) at=455n
-meas tran code_u4 find v(tu4) at=455n
-meas tran code_u3 find v(tu3) at=455n
-meas tran code_u2 find v(tu2) at=455n
-meas tran code_u1 find v(tu1) at=455n
-meas tran code_u0 find v(tu0) at=455n
+meas tran code_t4 find v(tt4) at=410n
+meas tran code_t3 find v(tt3) at=410n
+meas tran code_t2 find v(tt2) at=410n
+meas tran code_t1 find v(tt1) at=410n
+meas tran code_t0 find v(tt0) at=410n
+meas tran code_l4 find v(tl4) at=410n
+meas tran code_l3 find v(tl3) at=410n
+meas tran code_l2 find v(tl2) at=410n
+meas tran code_l1 find v(tl1) at=410n
+meas tran code_l0 find v(tl0) at=410n
+meas tran code_u4 find v(tu4) at=410n
+meas tran code_u3 find v(tu3) at=410n
+meas tran code_u2 find v(tu2) at=410n
+meas tran code_u1 find v(tu1) at=410n
+meas tran code_u0 find v(tu0) at=410n
 
 let precal_target_mv = (in_pre_t - rf_pre_t - step_pre) * 1000
 let precal_lower_mv  = (in_pre_l - rf_pre_l - step_pre) * 1000

@@ -19,7 +19,10 @@ rload      vout 0 70
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 100p 600n
+* The settling figure needs one 100 ns median window after the settling point,
+* so the run shows settling up to 305 ns after EN. At 450 ns the runs at tt and
+* slow gave the same settle_ns (185, 285 ns) and clamp charges as at 600 ns.
+.tran 100p 450n
 .save v(vout) v(vin) v(en) v(ready)
 +     @m.xdut.xcore.xclamp.xmps.msky130_fd_pr__pfet_01v8[id]
 +     @m.xdut.xcore.xclamp.xmns.msky130_fd_pr__nfet_01v8[id]

@@ -83,7 +83,10 @@ run), its cause and its fix.
    beyond the 2 mV limit (-2.53 mV worst), against none beyond 1.5 mV at 20 ps in the CI run of
    8230f29. Cause: the calibration's last decisions are taken within a step of the trip point,
    and the coarser steps changed how the latch regenerates from such small inputs. Not kept: the
-   bench stays at 20 ps and xtrtol 1.
+   bench stays at xtrtol 1. A 40 ps step with xtrtol 1 was then run on all 30 samples, with the
+   run ending at 415 ns on the same sweep line: no calibrated offset moved by more than 0.032 mV,
+   no trim code moved, and one pre-calibration trip point at fast moved by one decision
+   (-0.77 to -2.81 mV, as at 30 ps). The time points fell by a third, and this step is kept.
 
 2.7 Results at fast changed between builds of the same layout
    The CI run of 137aa5f gave 53.1 mV of ripple at 10 mA and no recovery within 10 mV after READY
@@ -113,6 +116,18 @@ run), its cause and its fix.
    Cause: the co-simulation advanced Icarus to an event that ngspice then stepped back over.
    Fix: the forced decisions change at the controller's rising clock edge, an input event that
    the regulator's own benches also use, and the run finished without the error.
+
+2.10 CI's spice work over its budget on a machine of two cores
+   The CI runs of 137aa5f and aa37b31 summed 226 and 319 core-minutes of ngspice against 200.
+   Tried on the benches' own decks: the offset bench at 40 ps and 415 ns (2.6, 34% fewer time
+   points), the start-up bench cut from 600 to 450 ns (every figure equal at tt and slow, 25%
+   less CPU, and a settle up to 305 ns still shown with its 100 ns window), and on a 150 ns slice
+   of the regulate deck at tt a 200 ps maximum step (no fewer time points), ``bypass=1`` (VOUT
+   moved by 37 mV, rejected) and ``maxord=3`` (no gain). In the whole-circuit runs 73% of the
+   CPU is device load, 42% of the time points fall in the 0.5 ns after each clock edge (clock,
+   phase and word bridges, comparator regeneration) and the rest are held at about 38 ps by the
+   truncation-error limit at xtrtol 2. The startup and offset cuts are kept. What remains is
+   given in the README's run-cost table.
 
 3. Comparators, Bias and Clamp
 ------------------------------
@@ -427,8 +442,11 @@ run), its cause and its fix.
    gap of the agreement (``doc/model_agreement.txt``).
 
 6.3 Packets 14% too large at slow
-   At slow the model's held-code band and folded packet are 3.2 mV against 2.9 mV on
-   transistors, and the landed law's 10 mA band on transistors (11.8 mV) lies just under the
-   model's spread (13.3 to 31.3 mV). The fit of 6.1 was the first attempt, and the fit to the
-   decay the second (60% too large). The switches of the drawn phase turn on over about a
-   nanosecond at slow, which the model's step-on switch does not carry; it stays a listed gap.
+   With the fit of 6.1 the model's held-code band and folded packet at slow were 3.2 mV against
+   2.9 mV on transistors, and the landed law's 10 mA band on transistors (11.8 mV) lay under the
+   model's spread (13.3 to 31.3 mV). Cause: the model bench took the parked phases' flying units
+   out of the measured output capacitance at the fitted unit_cap_pf (14.3 pF at slow), which
+   stands for the switches' slow turn-on, and not at the capacitance of the current's decay
+   (10.0 pF), so cout_pf came out 11% short at slow and 2% at tt and fast. Fix: the decay fit's
+   capacitance is taken out. The held and forced runs at slow then agree within 3%, and tt and
+   fast move by at most 2 points (``doc/model_agreement.txt``).

@@ -152,36 +152,24 @@ hand-run check of the wiring at tt.
 ## 9. Verification
 
 `tests/controller/run.sh` (make target `controller-test`) runs the tests below and prints
-`failures` and `unknown_outputs`, then OpenSTA's setup and hold slack of the synthesized netlist
-at ss_n40C_1v76 (`setup_slack_slow_ns`, `hold_slack_slow_ns`). With `--gate` it runs the tests on
-the synthesized netlist with the kit's cell models. Both pass with 0 failures and 0 unknown
-outputs.
+`failures` and `unknown_outputs`, the loop checks of the model runs as `loop_failures`, then
+OpenSTA's setup and hold slack of the synthesized netlist at ss_n40C_1v76
+(`setup_slack_slow_ns`, `hold_slack_slow_ns`). With `--gate` it runs the Icarus tests on the
+synthesized netlist with the kit's cell models, without the model runs, whose checks read the
+controller's registers by name.
 
 | Test | Checks |
 |---|---|
-| plant_test | charge-balance plant at three corners and 1, 5, 10 mA: no threshold decision in 200 ns after settling, ripple, median and the spread of the four codes printed |
+| model runs | the controller around the real-number model (`model/`) with each corner's parameters from `model/params/`, 1 to 10 mA, 1.4 us: the self-checks of `model/controller_checks.sv` (code steps, words against their codes and overrides, clamp enables, phase clock order, READY) count into failures; a band over 25 mV, a code spread over one or an override in the steady window from 1.0 to 1.4 us counts into loop_failures |
 | calibration_test | six sets of offsets with the trims reaching the comparators 3 ns late: exact codes, saturation, 11 cycles, ready one cycle after cal, trims moving on falling edges only |
 | park_test | EN dropped at eight points of the rotation: ready and cal cleared within 0.5 ns, every phase latches 0 at its turn, no word change within 0.5 ns of its phase's rising edge, no series state cut short, reset state; a 7 ns EN dip parks without a reset and without a new calibration |
 | override_test | 4000 cycles of random decisions against a reference of codes, words, overrides, blanking and clamp enables, and no action on decisions from shorted inputs |
 | reset_test | power-up from X with EN high and the clock stopped: EN low clears cal, ready and the clamp enables with no clock; every output known after eight cycles with EN low and after it, then calibration and ready |
 
-The plant is the seed of the real-number model. Each phase moves q times its latched code in
-each half, spread with a 2 ns time constant, with q = Cu (VIN - 2 VOUT) of 3.6, 2.5 and 5.4 pC
-at 0.7 V at tt, slow and fast, into 4 nF with a constant load. Ideal comparators with a 1.25 mV
-trim LSB sample VOUT at each falling edge. Its results at RTL are given below. The code spread
-is the largest difference between the four codes from the first modulating cycle on.
-
-| Corner | Load | Ripple (1-99%) | Median - 0.700 V | Threshold decisions | Code spread |
-|---|---|---|---|---|---|
-| tt | 1 mA | 2.6 mV | +0.8 mV | 0 | 3 |
-| tt | 5 mA | 10.5 mV | +1.6 mV | 0 | 8 |
-| tt | 10 mA | 14.8 mV | +3.2 mV | 0 | 15 |
-| slow | 1 mA | 1.8 mV | +0.6 mV | 0 | 4 |
-| slow | 5 mA | 11.8 mV | +1.8 mV | 0 | 12 |
-| slow | 10 mA | 9.1 mV | -1.7 mV | 0 | 15 |
-| fast | 1 mA | 3.6 mV | +0.9 mV | 0 | 2 |
-| fast | 5 mA | 11.2 mV | +1.6 mV | 0 | 9 |
-| fast | 10 mA | 13.4 mV | +3.0 mV | 0 | 15 |
+The calibration and park tests still drive the charge-balance plant of `tests/controller/dcm_plant.sv`,
+whose output node plays no part in what they check. The landed law fails the loop checks at 28
+of the 30 loads and corners, because its four codes drift apart (the model's sweep in
+`doc/model_records.txt`), and the project's own row model_loop stands in `signoff/pending`.
 
 ## 10. Synthesis and timing
 
