@@ -187,8 +187,8 @@ added D1 to D3. The table below gives each finding in the same form as above.
      - serious
      - The model under ``model/`` keeps each cell's flying-capacitor voltage as a state, with
        series and parallel halves through their switch resistances from the switching instants
-       of the drawn phase. Every code held at 10 at slow and 10 mA gave a band of 3.2 mV in the
-       model against 2.9 mV on transistors (``doc/model_agreement.txt``).
+       of the drawn phase. Every code held at 10 at slow and 10 mA gave a band of 2.88 mV in the
+       model against 2.85 mV on transistors (``doc/model_agreement.txt``).
      - The held and forced agreement runs (``make model-agreement``) and the model goals.
    * - D3
      - Zero slack before placement leaves negative slack after the stock flow's port buffers and
@@ -240,10 +240,11 @@ records are built.
      - One threshold crossing commits more charge than the window: at READY at fast two phases
        were forced to 15 with the source clamp and VOUT rose to 787 mV.
      - serious
-     - Open. The model reproduces the peak (34.9 to 90.2 mV over its start states and delays at
-       fast, transistors 87 mV). Note that the bench's load capacitor was 0.2 nF and not the
-       specification's 2 nF (``doc/failures.rst`` 2.8), so the output held about 2.2 nF where
-       the budget counted 4 nF.
+     - Open. The model's spread holds the peak (34.7 to 89.6 mV over its start states and delays
+       at fast, transistors 87 mV). The bench's load capacitor was 0.2 nF and not the
+       specification's 2 nF (``doc/failures.rst`` 2.8), so the output held about 2.2 nF where the
+       budget counted 4 nF. With 2 nF the 10 mA band is 24.9, 30.7 and 28.3 mV at tt, slow and
+       fast, and loop_stability misses at slow with one override cycle.
      - Rows undershoot, overshoot, loop_stability and startup, and the READY peak of the model's
        spread record.
    * - E4
@@ -252,8 +253,12 @@ records are built.
      - serious
      - The real-number model of ``model/``, with its parameters from block runs of the
        extracted phase and the schematic blocks at each corner (``model`` bench), replaces the
-       plant in the controller's bench. Its loop checks (band over 25 mV, code spread over one,
-       an override in a steady window) fail the landed law at every corner, a listed miss.
+       plant in the controller's bench. With the 2 nF bench capacitor its 10 mA band on the
+       regulate profile is 19.3, 32.1 and 32.8 mV at tt, slow and fast against the transistors'
+       24.9, 30.7 and 28.3 mV, within the goals' 25%. Its loop checks (band over 25 mV, code
+       spread over one, an override in a steady window) fail the landed law at 28 of 30 loads
+       and corners, a listed miss. Two gaps of the agreement are listed in ``doc/failures.rst``
+       6.2 and 6.4.
      - The held and forced agreement runs, the closed-loop spread record, the model goals and
        the project's own row model_loop.
    * - E5

@@ -121,7 +121,8 @@ run), its cause and its fix.
    The CI runs of 137aa5f and aa37b31 summed 226 and 319 core-minutes of ngspice against 200.
    Tried on the benches' own decks: the offset bench at 40 ps and 415 ns (2.6, 34% fewer time
    points), the start-up bench cut from 600 to 450 ns (every figure equal at tt and slow, 25%
-   less CPU, and a settle up to 305 ns still shown with its 100 ns window), and on a 150 ns slice
+   less CPU, and a settle up to 305 ns still shown with its 100 ns window; with the 2 nF bench
+   capacitor of 2.8 the settle at slow is 360 ns, so the run ends at 550 ns), and on a 150 ns slice
    of the regulate deck at tt a 200 ps maximum step (no fewer time points), ``bypass=1`` (VOUT
    moved by 37 mV, rejected) and ``maxord=3`` (no gain). In the whole-circuit runs 73% of the
    CPU is device load, 42% of the time points fall in the 0.5 ns after each clock edge (clock,
@@ -433,13 +434,14 @@ run), its cause and its fix.
 
 6.2 Open-loop band with forced decisions low at tt
    With the forced decision sequence at tt the model's band was 8.6 mV against the transistors'
-   11.5 mV, and its median 16 mV higher, while the same run at fast agreed within 3% and the held
-   codes at tt within 4%. The codes and latched words of the model and of the transistor run's
-   controller dump were equal at every edge. Tried: words latched one step earlier (no change,
-   0.3 mV), and held codes 6 and 8 on transistors (medians 700.7 and 747.2 mV against the model's
-   701.4 and 751.1 mV, so the charge per code holds). The transistors answer a word change with
-   about twice the model's step of VOUT, and that dynamic is not found yet. It stays a listed
-   gap of the agreement (``doc/model_agreement.txt``).
+   11.5 mV and its folded packet 11% low, while the same run agreed within 4% at fast and slow
+   and the held codes at tt within 6%. The codes and latched words of the model and of the
+   transistor run's controller dump were equal at every edge. Tried: words latched one step
+   earlier (0.3 mV), held codes 6 and 8 on transistors (medians 700.7 and 747.2 mV against the
+   model's 701.4 and 751.1 mV, so the charge per code holds), and the output capacitance of 6.3
+   (no change at tt). The transistors answer the words of 6 to 8, where the 8-unit cell turns on
+   and off, with about twice the model's step of VOUT from one cycle to the next, and that
+   dynamic is not found. It stays a listed gap (``doc/model_agreement.txt``).
 
 6.3 Packets 14% too large at slow
    With the fit of 6.1 the model's held-code band and folded packet at slow were 3.2 mV against
@@ -450,3 +452,12 @@ run), its cause and its fix.
    (10.0 pF), so cout_pf came out 11% short at slow and 2% at tt and fast. Fix: the decay fit's
    capacitance is taken out. The held and forced runs at slow then agree within 3%, and tt and
    fast move by at most 2 points (``doc/model_agreement.txt``).
+
+6.4 Landed law at slow under the model's spread
+   The landed law's 10 mA band on transistors at slow (11.8 mV, 0.2 nF bench capacitor) lies under
+   the model's spread over two start voltages and a switching delay moved by 1 ns either way
+   (14.0 to 33.1 mV), while the other five closed-loop figures of the landed and trial laws lie
+   inside theirs. Tried: the fit to charge and peak of 6.1 (13.3 mV at the low end), the output
+   capacitance of 6.3 (14.0 mV), and the fit to charge and decay with that capacitance
+   (14.2 mV). The gap is 16% of the transistor figure, and the loop design that uses the model
+   must widen its margins at slow by it.

@@ -337,10 +337,19 @@ def plusargs(options, params_file, start, tstop, folder):
 
 
 def regulate_load(work):
-    """The regulate bench's load as a file in the work folder."""
+    """The regulate bench's load as a file in the work folder.
+
+    Written under a temporary name and moved into place, so that runs in parallel in
+    the same folder never read it half-written.
+    """
     work.mkdir(parents=True, exist_ok=True)
     path = work / "regulate_load.txt"
-    path.write_text("".join(f"{time:g} {current:g}\n" for time, current in REGULATE_LOAD))
+    text = "".join(f"{time:g} {current:g}\n" for time, current in REGULATE_LOAD)
+    if not path.is_file() or path.read_text() != text:
+        handle, name = tempfile.mkstemp(prefix="regulate_load.", dir=work)
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(name, path)
     return path
 
 

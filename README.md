@@ -39,74 +39,102 @@ block is its schematic with junction areas and estimated wire loads. The limits 
 specification's, and the project's own rows are marked. Rows that are not met are listed in
 `signoff/pending`.
 
-All figures come from the CI run of commit aa37b31 (`bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-21, 50 minutes, exit 0), in which `signoff run signoff/regulator.toml` ended SIGNOFF
-OPEN with every failing row on the pending list. The controller runs as RTL in d_cosim. The offset
-rows give the range of 10 fixed-seed mismatch samples at each corner.
+All figures come from the CI run of commit CIRUN (`bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-21), in which `signoff run signoff/regulator.toml` ended SIGNOFF OPEN with every
+failing row on the pending list. The bench's load capacitor is the specification's 2 nF from
+this run on. Up to the CI run of 321ecad it was 0.2 nF (`doc/failures.rst`, 2.8), which is why
+ripple_10ma at fast moved from 57.0 to 28.3 mV, and settled_before_1ma, met on the smaller
+capacitor, now misses. The controller runs as RTL in d_cosim. The offset rows give the range of
+10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
-| median_1ma | -10 to 10 | 2.82 | 3.76 | 3.58 | mV |
-| median_10ma | -10 to 10 | -0.55 | 1.72 | 3.23 | mV |
-| ripple_10ma (missed at fast) | at most 40 | 11.8 | 23.1 | 57.0 | mV |
-| efficiency_10ma | at least 50 | 59.1 | 59.1 | 56.3 | % |
-| undershoot | at most 80 | 41.1 | 32.9 | 37.6 | mV |
-| overshoot | at most 90 | 36.7 | 31.5 | 38.1 | mV |
-| loop_stability (missed at fast) | 0 | 0 | 0 | 2 | cycles |
-| ripple_10ma_stretch | at most 20 (tt) | | 23.1 | | mV |
-| efficiency_10ma_stretch | at least 60 (tt) | | 59.1 | | % |
-| function (5 mA) | -10 to 10 | -0.88 | -0.51 | 1.30 | mV |
-| noload_power | at most 1.0 (tt) | | 0.946 | | mW |
-| startup | at most 1000 | 285 | 185 | 215 | ns |
+| median_1ma | -10 to 10 | 7.07 | 3.79 | 3.73 | mV |
+| median_10ma | -10 to 10 | -3.15 | 5.23 | -3.26 | mV |
+| ripple_10ma | at most 40 | 30.7 | 24.9 | 28.3 | mV |
+| efficiency_10ma | at least 50 | 55.5 | 59.4 | 56.3 | % |
+| undershoot | at most 80 | 31.3 | 30.9 | 27.2 | mV |
+| overshoot | at most 90 | 30.1 | 27.0 | 33.1 | mV |
+| loop_stability (missed at slow) | 0 | 1 | 0 | 0 | cycles |
+| ripple_10ma_stretch | at most 20 (tt) | | 24.9 | | mV |
+| efficiency_10ma_stretch | at least 60 (tt) | | 59.4 | | % |
+| function (5 mA) | -10 to 10 | -0.33 | -4.71 | 4.67 | mV |
+| noload_power | at most 1.0 (tt) | | 0.947 | | mW |
+| startup | at most 1000 | 360 | 215 | 200 | ns |
 | bias_startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | |
 | offset_target, lower, upper | -2 to 2 | -0.79 to 1.18 over the three comparators and corners | | | mV |
+| model ripple at 10 mA (model goals) | within 25% of ripple_10ma | 32.1 (+4.6%) | 19.3 (-22.3%) | 32.8 (+16.2%) | mV |
 | logic_bench, logic_reset | 0 | | 0, 0 | | |
 | phase_efficiency (dcm_phase) | at least 50 | 66.1 | 67.4 | 66.2 | % |
-| clamp_before_ready (own) | at most 0.1 | 0.054 | 0.015 | 0.033 | pC |
-| clamp_sink_after_ready (own) | at most 0.1 | 0.00000000002 | 0.000000015 | 0.0000005 | pC |
-| band_1ma (own) | at most 40 | 14.0 | 10.2 | 6.6 | mV |
-| band_5ma (own) | at most 40 | 24.9 | 28.9 | 31.1 | mV |
-| code_spread_regulate (own, pending) | at most 1 | 3 | 4 | 4 | steps |
-| code_spread_5ma (own, pending) | at most 1 | 3 | 4 | 3 | steps |
-| settled_before_1ma (own) | at least 0 | 122 | 57 | 22 | ns |
-| settled_before_10ma (own, missed) | at least 0 | 35 | -160 | -130 | ns |
+| model_loop (own, pending) | 0 | 28 of the 30 loads and corners | | | |
+| model_trim_step (own) | 1.0 to 1.5 | 1.05 | 1.20 | 1.45 | mV |
+| clamp_before_ready (own) | at most 0.1 | 0.065 | 0.017 | 0.039 | pC |
+| clamp_sink_after_ready (own) | at most 0.1 | 0.00000000002 | 0.000000012 | 0.0000004 | pC |
+| band_1ma (own) | at most 40 | 25.5 | 20.1 | 19.2 | mV |
+| band_5ma (own) | at most 40 | 36.5 | 35.0 | 32.5 | mV |
+| code_spread_regulate (own, pending) | at most 1 | 5 | 3 | 4 | steps |
+| code_spread_5ma (own, pending) | at most 1 | 4 | 3 | 3 | steps |
+| settled_before_1ma (own, pending) | at least 0 | -78 | -33 | -28 | ns |
+| settled_before_10ma (own, pending) | at least 0 | -10 | -50 | -115 | ns |
 | latch_close_earliest, latest (own) | 1.33 to 2.2 | 2.06 | 1.61 | 1.35 | ns |
 | controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.51, 0.38 | | ns |
 | clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.7 | 7.8, 7.6 | 6.7, 6.7 | mA |
 | clamp at 1.71/1.89 V and -40/85 C (own) | 6 to 10 | 6.18 to 9.81 mA source, 6.27 to 9.43 mA sink over the three corners | | | mA |
 
-The band_5ma row reads the steady bench's one window. The 1.5 us runs of `make long-runs` show
-wider bands at fast (section 5).
+The offsets before calibration are reported only. Their mean and sd at each corner are kept in
+`model/offset_statistics.txt` (at fast the lower comparator's mean is -3.9 mV and its sd 6.2 mV).
+The controller's share of the input power is OpenSTA's estimate from the run's own activity,
+because the controller is RTL and its supply current is not simulated.
 
-The offsets before calibration are reported only: their worst 3-sigma spread is 16.9 mV
-(target), 20.1 mV (lower) and 17.7 mV (upper). The controller's share of the input power is
-OpenSTA's estimate from the run's own activity (0.16 mW at no load at tt), because the
-controller is RTL and its supply current is not simulated.
+The loop still integrates every decision, so its four codes drift 3 to 5 steps apart, it
+recovers too slowly after READY and after the 1 to 10 mA step, and at slow one override cycle
+fell in the 10 mA window (findings E1 to E3 of `doc/design_review.rst`). These rows stand in
+`signoff/pending` for the next loop law, which is to be designed on the model below.
 
-At 10 mA the loop is bistable. In one state the codes carry the load, and in the other a full
-override every 40 ns does, with the codes near 1 (`doc/failures.rst`, 4.16). The one-sided hold
-of the codes after a full override keeps slow and tt out of that cycle, but at fast the CI run
-fell into it, while a run of the same netlist with a tighter truncation-error tolerance gave
-34.0 mV and no override cycle. The loop at fast is sensitive enough that a change of capacitor
-order in the extracted netlist moved its figures, so the extraction's capacitors are now sorted
-and rounded and every build gives the same result (`doc/failures.rst`, 2.7).
-
-The no-load power met its row once each idle phase stopped its core clock and the drawn phase's
-clock lines were shortened and spaced (`doc/failures.rst`, 5.7). The schematic phase gave
-0.986 mW before the drawn phase, and the first drawn phase 1.535 mW.
-
-The rows of the stock flow (violations and slacks) and the model's agreement with the transistors
-are not measured yet, and stand in `signoff/pending` with the parts that are not built.
-
-The regulate bench plot below (`scripts/plot_regulate.py`) comes from the same CI run: 1 mA, a
-step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the target and the window thresholds. The drawn phase is
-shown after it.
+The regulate bench plot below (`scripts/plot_regulate.py`) comes from the CI run of aa37b31, on
+the 0.2 nF bench capacitor: 1 mA, a step to 10 mA at 450 ns and back to 1 mA at 800 ns. The
+dotted lines are the target and the window thresholds. The drawn phase is shown after it.
 
 ![regulate bench](doc/regulate.png)
 
 ![drawn phase](doc/dcm_phase_layout.png)
 
-## 3. Departures From the Plan
+## 3. Model
+
+The real-number model of `model/` (SystemVerilog in Icarus) runs the real controller around four
+phases whose sixteen flying-capacitor voltages are states, with series and parallel halves
+through their switch resistances from the drawn phase's switching instants, the output node,
+three sampled comparators with offset and trim, and the clamp. Its parameters come from block
+runs of the extracted phase and the schematic blocks at each corner, made by the `model` bench in
+every sign-off run (`model/README.md`). A model run of 1.4 us takes about 3 s.
+
+The model was compared first with open-loop transistor runs of the same cells, which have one
+state only: the four extracted phases and the output node with every code held (7, 10 and 5 at
+tt, slow and fast, near 10 mA), and the same through the controller with a fixed decision
+sequence. The table below gives the worst error of each run over its band, median (as charge
+per code) and folded packet, from `doc/model_agreement.txt` (`make model-agreement`).
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| codes held | 5.4% | 1.3% | 2.7% |
+| forced decisions | 26.0% (band), 10.8% (packet) | 3.2% | 3.7% |
+
+The closed-loop transistor figures of the landed law and of the trial law of E1, taken on the
+0.2 nF bench capacitor, were then placed in the model's spread over two start voltages and a
+switching delay moved by 1 ns either way. Five of the six 10 mA bands lie inside it, and so does
+the 87 mV peak after READY at fast. The landed law's 11.8 mV at slow lies under the model's 14.0
+to 33.1 mV. The two gaps are written in `doc/failures.rst` (6.2 and 6.4), and a loop designed on
+the model must widen its margins by them.
+
+`make model-records` writes `doc/model_records.txt`: the band at 1 to 10 mA at each corner from
+two start states and three switching delays, eight periodic 1 to 10 mA load steps, and the trim
+search over 1,000 fixed-seed draws of the pre-calibration trip points. The landed law fails the
+loop checks (band over 25 mV, code spread over one, an override in a steady window) at 171 of
+its 180 sweep cases. The load steps stay within 25 to 38 mV of target. Of the 1,000 draws at
+each corner, 0 to 3 saturate a comparator's trim, and no calibrated trip point lies beyond
+2 mV.
+
+## 4. Departures From the Plan
 
 The design follows the plan in its blocks, ports and timing, with the departures below. The reasons
 are given in `doc/failures.rst`.
@@ -141,7 +169,7 @@ The block budgets below are not met. None of them is a row of the specification.
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
 | CI's whole work | 200 core-minutes | 226 to 319 core-minutes of ngspice in two CI runs of the same benches |
 
-## 4. Run Cost
+## 5. Run Cost
 
 The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
 capacitors in each extracted phase. The figures below are ngspice's own counts from the CI run
@@ -169,7 +197,7 @@ The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
 merge), and the idle detect of the present phase to 311.
 
-## 5. Use
+## 6. Use
 
 The project needs these tools on the PATH: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus
 Verilog 13, Yosys with read_slang, OpenSTA (`sta`), Magic, netgen, KLayout, Python 3 with NumPy
@@ -201,7 +229,7 @@ settled windows have bands of 44.3 to 56.8 mV, over the 40 mV of band_5ma, and a
 the phase codes drift up to 11 steps apart (`doc/failures.rst`, 4.17). Both stand in
 `signoff/pending`.
 
-## 6. Files
+## 7. Files
 
 The project's files are arranged as shown below.
 
