@@ -115,7 +115,8 @@ The IP is specified over the conditions below, and signed off at the three corne
 The measured performance over the three corners, with the run that made each figure, is the
 results table of the README (section 2). Every whole-circuit figure there comes from the
 extracted phase in all four instances, with the other blocks as schematics with junction areas
-and estimated wire loads. The figures of the regulate bench are plotted below.
+and estimated wire loads, on the specification's 2 nF bench capacitor. The figures of the
+regulate bench are plotted below, from the CI run that the README names.
 
 .. image:: regulate.png
    :alt: VOUT and load current of the regulate bench at slow, tt and fast

@@ -21,6 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_model  # noqa: E402
+from tables import read_columns  # noqa: E402
 
 TARGET = 700.0          # mV
 MASTER = 5.0            # ns
@@ -39,24 +40,11 @@ class AgreementError(Exception):
 
 def read_data(path, names):
     """{name: array} from a wrdata file with one time column and named vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise AgreementError(f"{path}: no such data file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise AgreementError(f"{path}: empty")
-    header = [name.lower() for name in lines[0].split()]
+    header, table = read_columns(path, AgreementError, least_rows=2)
+    header = [name.lower() for name in header]
     missing = [name for name in names if name not in header]
     if missing:
         raise AgreementError(f"{path}: no column {', '.join(missing)}")
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise AgreementError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(header):
-        raise AgreementError(f"{path}: rows do not match the header")
-    if not np.all(np.diff(table[:, 0]) >= 0):
-        raise AgreementError(f"{path}: time runs backwards")
     return {name: table[:, header.index(name)] for name in names}
 
 

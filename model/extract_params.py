@@ -16,6 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from tables import read_columns  # noqa: E402
+
 VOUT = 0.700                # V, held in the phase and clamp runs
 WIRE_PF = 2.0               # VOUT routing across the core (dcm_core cw_vout)
 PHASES = 4
@@ -67,31 +70,8 @@ def read_wrdata(path):
     A complex vector fills two columns under the same name, real then imaginary, and is
     returned as one complex array.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"{path}: no such data file")
-    lines = path.read_text().split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    if len(names) < 2 or names[0] not in ("time", "frequency"):
-        raise ExtractError(f"{path}: the first line must name the vectors, starting with time or frequency")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise ExtractError(f"{path}:{number}: unreadable number in '{line.strip()[:60]}'") from None
-        if len(row) != len(names):
-            raise ExtractError(f"{path}:{number}: {len(row)} columns where the header names {len(names)}")
-        rows.append(row)
-    if not rows:
-        raise ExtractError(f"{path}: no data rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ExtractError(f"{path}: a value is not a finite number")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise ExtractError(f"{path}: the scale runs backwards")
+    names, table = read_columns(path, ExtractError, scales=("time", "frequency"))
+    names = [name.lower() for name in names]
 
     data, column = {}, 0
     while column < len(names):

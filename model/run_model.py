@@ -17,6 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from tables import read_columns  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "dcm_controller.sv"
 RTL = [ROOT / "rtl" / name for name in ("dcm_clock_gate.sv", "dcm_word_select.sv", "dcm_late_select.sv")]
@@ -100,30 +103,9 @@ def read_params(path):
 
 def read_table(path, columns):
     """{column: array} of a record file whose first line names exactly the given columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: the run wrote no such file")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != tuple(columns):
+    names, table = read_columns(path, ModelError, scales=(columns[0],), strictly=True)
+    if tuple(names) != tuple(columns):
         raise ModelError(f"{path}: the first line must be '{' '.join(columns)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: unreadable value in '{line.strip()[:60]}'") from None
-        if len(row) != len(columns):
-            raise ModelError(f"{path}:{number}: {len(row)} values where the header names {len(columns)}")
-        rows.append(row)
-    if not rows:
-        raise ModelError(f"{path}: no rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: a value is not a finite number")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise ModelError(f"{path}: time does not increase")
     return {name: table[:, column] for column, name in enumerate(columns)}
 
 

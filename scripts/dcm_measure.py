@@ -19,6 +19,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tables import read_columns  # noqa: E402
+
 TARGET = 0.700          # V
 PERIOD = 20e-9          # phase period, s
 MASTER = 5e-9           # master clock period, s
@@ -49,31 +52,7 @@ def short_name(name):
 
 def read_wrdata(path):
     """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such data file")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first line must name the vectors, starting with time")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()[:60]}'") from None
-        if len(row) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(row)} columns where the header names {len(names)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not a finite number")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    names, table = read_columns(path, MeasureError, least_rows=2)
     return {short_name(name): table[:, column] for column, name in enumerate(names)}
 
 

@@ -88,13 +88,13 @@ def test_parameter_file_unknown_repeated_missing(tmp_path):
 
 def test_record_faults(tmp_path):
     path = tmp_path / "vout.txt"
-    with pytest.raises(model.ModelError, match="no such file"):
+    with pytest.raises(model.ModelError, match="no such data file"):
         model.read_table(path, model.WAVE_COLUMNS)
     for text, message in [("time vout\n0 0.7\n", "first line"),
                           ("time_ns vout_v\n0 0.7\n0.01 x\n", "unreadable"),
-                          ("time_ns vout_v\n0 0.7 1\n", "3 values"),
-                          ("time_ns vout_v\n0 0.7\n0 0.7\n", "does not increase"),
-                          ("time_ns vout_v\n", "no rows")]:
+                          ("time_ns vout_v\n0 0.7 1\n", "3 columns"),
+                          ("time_ns vout_v\n0 0.7\n0 0.7\n", "runs backwards"),
+                          ("time_ns vout_v\n", "no data rows")]:
         path.write_text(text)
         with pytest.raises(model.ModelError, match=message):
             model.read_table(path, model.WAVE_COLUMNS)

@@ -164,7 +164,7 @@ The block budgets below are not met. None of them is a row of the specification.
 |---|---|---|
 | comparator decision after the CLK falling edge, slow | 1.5 ns | 2.22 ns with 2 mV overdrive and the controller's pins (block bench, schematic) |
 | comparators, no load, tt | 0.2 mW for three, 0.08 mW for their trims | 0.49 mW for three with trims (block bench, schematic) |
-| trim range at fast | 4 sigma | 21.8 and 23.2 mV either side of code 16 (step 1.45 mV), against -2.4 mV mean +- 4 x 5.9 mV sd of the 30 pre-calibration offsets (CI run of aa37b31) |
+| trim range at fast | 4 sigma | -23.2 to +21.8 mV about code 16 (step 1.45 mV), against -28.0 to +20.2 mV for the lower comparator's mean +- 4 sd (`model/offset_statistics.txt`) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
 | CI's whole work | 200 core-minutes | 226 to 319 core-minutes of ngspice in two CI runs of the same benches |
@@ -222,12 +222,21 @@ make check
 
 The 1.5 us steady runs at 5 and 10 mA at every corner, with the band of every 200 ns window, are
 run by `make long-runs` (six runs of 47 to 54 CPU minutes each, one thread a run), which writes
-`doc/long_runs.txt`. Its record of the present circuits (extracted phase, made at commit 5083dbc,
-before the extracted capacitors were sorted, so at fast it is another draw of the bistable loop)
-shows what the steady bench's one window does not: at fast and 5 mA four of the six
-settled windows have bands of 44.3 to 56.8 mV, over the 40 mV of band_5ma, and at tt and 10 mA
-the phase codes drift up to 11 steps apart (`doc/failures.rst`, 4.17). Both stand in
+`doc/long_runs.txt`. Its record (extracted phase, made at commit 5083dbc on the 0.2 nF bench
+capacitor, before the extracted capacitors were sorted) shows what the steady bench's one window
+does not: at fast and 5 mA four of the six settled windows have bands of 44.3 to 56.8 mV, over
+the 40 mV of band_5ma, and at tt and 10 mA the phase codes drift up to 11 steps apart
+(`doc/failures.rst`, 4.17). It is not rerun on the 2 nF bench capacitor, and it stands in
 `signoff/pending`.
+
+The model's records are made by the targets below, each writing its committed result.
+
+| Target | Runs | Result |
+|---|---|---|
+| `make model-params` | the `model` bench at three corners (about 2.5 CPU minutes each) | `model/params/` |
+| `make model-agreement` | six short transistor runs (3 to 9 CPU minutes each) and the model | `doc/model_agreement.txt` |
+| `make model-records` | the load sweep, the load steps and 1,000 calibration draws on the model (a few minutes) | `doc/model_records.txt` |
+| `make offset-statistics` | the offset bench's 30 runs | `model/offset_statistics.txt` |
 
 ## 7. Files
 
@@ -240,6 +249,7 @@ The project's files are arranged as shown below.
 | `layout/` | the Magic scripts that draw and extract the phase, its make file and its picture |
 | `benches/` | ngspice decks of the sign-off benches, and block benches under `blocks/` |
 | `scripts/` | measurement of ripple, median, power and settling, and the controller's power |
+| `model/` | the real-number model, its block runs and parameters, the agreement runs, the records and their scripts |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, their inputs (`cases/`), the controller's Icarus tests and the planted faults (`faults/`) |
 | `doc/` | datasheet, design review, design failures and crossed corners |
