@@ -170,7 +170,7 @@ def main(argv=None):
         forced_model = model_run(["--params", str(forced_params(options.params, work, (rise - fall) % MASTER)),
                                   "--mode", "forced", "--below-cycles", str(options.below),
                                   "--load-pwl", str(write_load(work / "forced_load.txt", ramp)),
-                                  "--first-rise-ns", f"{rise:.4f}", "--en-ns", "45.1",
+                                  "--first-rise-ns", f"{rise:.4f}", "--en-ns", f"{run_model.BENCH_EN_NS:g}",
                                   "--tstop-ns", f"{stop:g}", "--window", f"{stop - WINDOW:g}", f"{stop:g}"], work)
         forced_model["median_mv"] = forced_model["median_error_mv"] + TARGET
     except (AgreementError, run_model.ModelError) as error:

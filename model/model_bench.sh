@@ -120,7 +120,7 @@ python3 model/extract_params.py params "$runs" --corner "$SIGNOFF_CORNER" --vdd 
 mkdir -p "$SIGNOFF_DIR/model"
 status=0
 # the regulate bench's load steps, clock, enable and 10 mA window
-python3 model/run_model.py --params "$params" --profile regulate --first-rise-ns 3.65 --en-ns 45.1 \
+python3 model/run_model.py --params "$params" --profile regulate \
     --work "$SIGNOFF_DIR/model" > "$SIGNOFF_DIR/model/run_model.log" 2>&1 || status=$?
 [ "$status" = 0 ] || { tail -20 "$SIGNOFF_DIR/model/run_model.log" >&2; fail "run_model.py exited with $status"; }
 grep -E '^[A-Za-z0-9_]+ = [^ ]+$' "$SIGNOFF_DIR/model/run_model.log" || true

@@ -36,9 +36,9 @@ EDGE = 10.0                             # ns
 BAND_LIMIT = 25.0                       # mV, the loop checks' band
 READY_WINDOW = 100.0                    # ns
 RECORD_FROM = 105.0                     # ns, before READY, whole periods to the window's end
-# The regulate bench's clock and enable, so the model sees the same cycles.
-FIRST_RISE_NS = 3.65
-EN_NS = 45.1
+# The regulator benches' clock and enable, so the model sees the same cycles.
+FIRST_RISE_NS = run_model.BENCH_FIRST_RISE_NS
+EN_NS = run_model.BENCH_EN_NS
 
 
 class RecordError(Exception):

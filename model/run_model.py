@@ -42,6 +42,9 @@ DEFAULT_WINDOW = 400.0  # ns, ending at the run's end
 REGULATE_LOAD = ((0.0, 1.0), (450.0, 1.0), (460.0, 10.0), (800.0, 10.0), (810.0, 1.0))
 REGULATE_WINDOW = (605.0, 805.0)
 REGULATE_TSTOP = 900.0
+# the regulator benches' first rising edge of the controller's clock, and EN
+BENCH_FIRST_RISE_NS = 3.65
+BENCH_EN_NS = 45.1
 
 CORNERS = ("tt", "slow", "fast")
 PARAMETERS = ("corner", "vin_v", "unit_cap_pf", "series_res_ohm", "parallel_res_ohm",
@@ -343,6 +346,8 @@ def simulate(options):
         options.load_pwl = str(regulate_load(Path(options.work)))
         options.window = options.window or REGULATE_WINDOW
         options.tstop_ns = options.tstop_ns or REGULATE_TSTOP
+        options.first_rise_ns = BENCH_FIRST_RISE_NS if options.first_rise_ns is None else options.first_rise_ns
+        options.en_ns = BENCH_EN_NS if options.en_ns is None else options.en_ns
     start, stop, tstop = plan_window(options.window, options.tstop_ns)
     if options.mode == "held" and options.code is None and options.codes is None:
         raise ModelError("held mode needs --code or --codes")
@@ -398,7 +403,7 @@ def arguments(argv):
     load.add_argument("--load-ma", type=float, default=10.0, help="constant load, mA (10 if no load is given)")
     load.add_argument("--load-pwl", help="load file of 'time_ns current_ma' lines")
     load.add_argument("--profile", choices=("regulate",),
-                      help="the regulate bench's load steps and 10 mA window")
+                      help="the regulate bench's load steps, clock, enable and 10 mA window")
     codes = parser.add_mutually_exclusive_group()
     codes.add_argument("--code", type=int, choices=range(16), metavar="K", help="held code of every phase")
     codes.add_argument("--codes", metavar="A,B,C,D", help="held code of each phase")
