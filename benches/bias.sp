@@ -61,5 +61,6 @@ echo "startup_ratio = $&ratio"
 echo "ramped_ua = $&ramped_ua"
 echo "forced_ua = $&forced_ua"
 echo "clamp_startup_ratio = $&clamp_ratio"
+rusage all
 .endc
 .end

@@ -60,6 +60,7 @@ let off_ua = 1e6 * off_peak
 let source_ma = -1e3 * source_a
 let sink_ma = 1e3 * sink_a
 print off_ua source_ma sink_ma
+rusage all
 .endc
 
 .end

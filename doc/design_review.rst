@@ -265,7 +265,11 @@ records are built.
      - CI's ngspice work was 226 to 330 core-minutes against 200, which does not fit a machine of
        two cores.
      - serious
-     - See the README's run-cost table for the CI run that it names.
+     - The offset bench at a 40 ps step ending at 415 ns (a third fewer time points, no
+       calibrated offset moved by more than 0.04 mV) and the start-up bench at 0.55 us. The CI
+       run of e7afe7e summed 189 core-minutes with the model bench, against 226 and 319 before.
+       The count moves by up to 40% with the machine's load, so the whole-circuit benches stay on
+       the pending list as ci-cost.
      - The README's run-cost table.
    * - F1
      - At fast and 1 mA a forced phase, a clamp cycle and three phases in flight carry VOUT from

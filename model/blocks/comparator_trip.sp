@@ -26,13 +26,15 @@ cw_ctrl   clk_ctrl 0 20f
 * ------------------------------------------------------------------------------
 * References and the common sweep
 * ------------------------------------------------------------------------------
-* The inputs rise 0.1 mV a decision from -5 to +3 mV about the reference.
+* The inputs rise 0.1 mV a decision from -9 to +5 mV about the reference, so
+* that a trim step of twice the intended one still leaves both trip points of
+* codes 15 and 17 inside the sweep.
 
 vref_src  ref_src 0 dc 0.700
 rref15    ref_src ref15 1k
 rref16    ref_src ref16 1k
 rref17    ref_src ref17 1k
-vsweep    inp_src 0 pwl(0 0.695 20n 0.695 420n 0.703)
+vsweep    inp_src 0 pwl(0 0.691 20n 0.691 720n 0.705)
 rinp15    inp_src inp15 0.2
 rinp16    inp_src inp16 0.2
 rinp17    inp_src inp17 0.2
@@ -65,7 +67,7 @@ cw_out17  out17 0 40f
 .control
 set num_threads=1
 save v(clk_ctrl) v(inp16) v(ref15) v(ref16) v(ref17) v(out15) v(out16) v(out17)
-tran 5p 424n 0 100p
+tran 5p 724n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata comparator_trip.dat v(clk_ctrl) v(inp16) v(ref15) v(ref16) v(ref17) v(out15) v(out16) v(out17)

@@ -39,9 +39,12 @@ block is its schematic with junction areas and estimated wire loads. The limits 
 specification's, and the project's own rows are marked. Rows that are not met are listed in
 `signoff/pending`.
 
-All figures come from the CI run of commit CIRUN (`bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-21), in which `signoff run signoff/regulator.toml` ended SIGNOFF OPEN with every
-failing row on the pending list. The bench's load capacitor is the specification's 2 nF from
+All figures come from the CI run of commit e7afe7e (`bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-21), in which every failing row of `signoff run signoff/regulator.toml` was on the
+pending list and the model goals passed. That run ended SIGNOFF FAIL on the planted
+trim-reference fault alone, whose block run at fast found no trip point in a sweep too narrow
+for the doubled step. The sweep was widened in the next commit, which moved the model's trim
+step by at most 0.0002 mV in a run of the model bench at the three corners. The bench's load capacitor is the specification's 2 nF from
 this run on. Up to the CI run of 321ecad it was 0.2 nF (`doc/failures.rst`, 2.8), which is why
 ripple_10ma at fast moved from 57.0 to 28.3 mV, and settled_before_1ma, met on the smaller
 capacitor, now misses. The controller runs as RTL in d_cosim. The offset rows give the range of
@@ -167,31 +170,34 @@ The block budgets below are not met. None of them is a row of the specification.
 | trim range at fast | 4 sigma | -23.2 to +21.8 mV about code 16 (step 1.45 mV), against -28.0 to +20.2 mV for the lower comparator's mean +- 4 sd (`model/offset_statistics.txt`) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
-| CI's whole work | 200 core-minutes | 226 to 319 core-minutes of ngspice in two CI runs of the same benches |
+| CI's whole work | 200 core-minutes | 189 core-minutes of ngspice in the CI run of e7afe7e, after 226 and 319 in two earlier runs of heavier benches (section 5) |
 
 ## 5. Run Cost
 
 The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
-capacitors in each extracted phase. The figures below are ngspice's own counts from the CI run
-of aa37b31, one thread a run, with eight runs sharing the machine's eight cores.
+capacitors in each extracted phase. The figures below are ngspice's own counts ("Total analysis
+time") from the CI run of e7afe7e, one thread a run, with up to eight runs sharing the machine's
+eight cores. That run took 31 minutes of wall time for the whole of `.ci/run`.
 
-| Bench | Simulated | Time points a us | CPU (s), slow / tt / fast |
-|---|---|---|---|
-| regulate | 0.90 us | 53,500 to 57,000 | 1991 / 1943 / 1899 |
-| startup | 0.60 us | 56,900 to 61,300 | 1423 / 1419 / 1338 |
-| steady, 5 mA | 0.45 us | 51,500 to 56,200 | 1007 / 993 / 944 |
-| steady, no load | 0.45 us | 37,800 | 713 (tt) |
+| Bench | Simulated | Runs | Time points a us | CPU (s) |
+|---|---|---|---|---|
+| regulate | 0.90 us | slow, tt, fast | 53,100 to 57,400 | 1386 / 1299 / 1295 |
+| startup | 0.55 us | slow, tt, fast | 55,800 to 60,500 | 849 / 880 / 789 |
+| steady, 5 mA | 0.45 us | slow, tt, fast | 52,100 to 55,700 | 713 / 697 / 647 |
+| steady, no load | 0.45 us | tt | 37,000 | 459 |
+| offset | 0.415 us | 30 samples | about 18,700 | 1601 in all |
+| model (block runs) | 6 short runs a corner | slow, tt, fast | | 481 in all |
+| faults (model bench again) | | slow, tt, fast | | 186 |
+| clock_delay, dcm_phase | | | | 65 in all |
 
-The benches set xtrtol to 2, because ngspice cuts trtol to 1 in a deck with XSPICE bridges
-(`doc/failures.rst`, 2.5). That cut the time points by about a quarter, and in runs side by side
-the CPU of the regulate and startup benches at tt by 18%. The ngspice runs of that CI run sum to
-319 core-minutes (89 of them in the 30 offset runs), and the whole run took 50 minutes of wall
-time on eight cores. Magic, KLayout, netgen, Yosys and OpenSTA add a few core-minutes that were
-not summed. The CI run of 137aa5f an hour earlier, with the same benches, summed to 226
-core-minutes in 37 minutes, so the figures move by about 40% with the machine's load. Either is
-over the 200 core-minutes that fit CI's 120 minutes on a machine of two cores. Larger time steps
-in the offset bench halved its cost but moved calibrated offsets past their limit
-(`doc/failures.rst`, 2.6).
+The runs sum to 189 core-minutes. The bias and clamp benches (15 short runs each) printed no
+count in that run and are not in the sum, and the planted trim-reference fault stopped at fast
+before its last model runs, so a whole run adds about 5 core-minutes. The CI runs of 137aa5f and
+aa37b31 had summed 226 and 319 core-minutes. The cuts since then are the offset bench at a 40 ps
+step ending at 415 ns (a third fewer time points, no calibrated offset moved by more than
+0.04 mV) and the start-up bench at 0.55 us (`doc/failures.rst`, 2.6 and 2.10). The counts move
+by up to 40% with the machine's load, so a heavily loaded run can still pass 200 core-minutes,
+and the whole-circuit benches are what remains to cut.
 
 The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
