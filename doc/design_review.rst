@@ -267,9 +267,9 @@ records are built.
      - serious
      - The offset bench at a 40 ps step ending at 415 ns (a third fewer time points, no
        calibrated offset moved by more than 0.04 mV) and the start-up bench at 0.55 us. The CI
-       run of e7afe7e summed 189 core-minutes with the model bench, against 226 and 319 before.
-       The count moves by up to 40% with the machine's load, so the whole-circuit benches stay on
-       the pending list as ci-cost.
+       run of 6d3f5e4 summed 167 core-minutes with the model bench and its fault, against 226 and
+       319 before, and took 28 minutes on eight cores. Its count moved by about 15% between two
+       runs of the same benches.
      - The README's run-cost table.
    * - F1
      - At fast and 1 mA a forced phase, a clamp cycle and three phases in flight carry VOUT from

@@ -127,8 +127,8 @@ run), its cause and its fix.
    moved by 37 mV, rejected) and ``maxord=3`` (no gain). In the whole-circuit runs 73% of the
    CPU is device load, 42% of the time points fall in the 0.5 ns after each clock edge (clock,
    phase and word bridges, comparator regeneration) and the rest are held at about 38 ps by the
-   truncation-error limit at xtrtol 2. The startup and offset cuts are kept. What remains is
-   given in the README's run-cost table.
+   truncation-error limit at xtrtol 2. The startup and offset cuts are kept, and the CI run of
+   6d3f5e4 summed 167 core-minutes with the model bench added (the README's run-cost table).
 
 3. Comparators, Bias and Clamp
 ------------------------------

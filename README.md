@@ -39,12 +39,10 @@ block is its schematic with junction areas and estimated wire loads. The limits 
 specification's, and the project's own rows are marked. Rows that are not met are listed in
 `signoff/pending`.
 
-All figures come from the CI run of commit e7afe7e (`bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-21), in which every failing row of `signoff run signoff/regulator.toml` was on the
-pending list and the model goals passed. That run ended SIGNOFF FAIL on the planted
-trim-reference fault alone, whose block run at fast found no trip point in a sweep too narrow
-for the doubled step. The sweep was widened in the next commit, which moved the model's trim
-step by at most 0.0002 mV in a run of the model bench at the three corners. The bench's load capacitor is the specification's 2 nF from
+All figures come from the CI run of commit 6d3f5e4 (`bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-21, 28 minutes, exit 0), in which `signoff run signoff/regulator.toml` ended SIGNOFF
+OPEN with every failing row on the pending list, and the model goals and both planted faults
+passed. The CI run of e7afe7e gave the same figures for every row. The bench's load capacitor is the specification's 2 nF from
 this run on. Up to the CI run of 321ecad it was 0.2 nF (`doc/failures.rst`, 2.8), which is why
 ripple_10ma at fast moved from 57.0 to 28.3 mV, and settled_before_1ma, met on the smaller
 capacitor, now misses. The controller runs as RTL in d_cosim. The offset rows give the range of
@@ -94,9 +92,9 @@ recovers too slowly after READY and after the 1 to 10 mA step, and at slow one o
 fell in the 10 mA window (findings E1 to E3 of `doc/design_review.rst`). These rows stand in
 `signoff/pending` for the next loop law, which is to be designed on the model below.
 
-The regulate bench plot below (`scripts/plot_regulate.py`) comes from the CI run of aa37b31, on
-the 0.2 nF bench capacitor: 1 mA, a step to 10 mA at 450 ns and back to 1 mA at 800 ns. The
-dotted lines are the target and the window thresholds. The drawn phase is shown after it.
+The regulate bench plot below (`scripts/plot_regulate.py`) comes from the same CI run: 1 mA, a
+step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the target and the
+window thresholds. The 100 ns swing of E1 is plain at 10 mA. The drawn phase is shown after it.
 
 ![regulate bench](doc/regulate.png)
 
@@ -170,34 +168,33 @@ The block budgets below are not met. None of them is a row of the specification.
 | trim range at fast | 4 sigma | -23.2 to +21.8 mV about code 16 (step 1.45 mV), against -28.0 to +20.2 mV for the lower comparator's mean +- 4 sd (`model/offset_statistics.txt`) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
 | controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
-| CI's whole work | 200 core-minutes | 189 core-minutes of ngspice in the CI run of e7afe7e, after 226 and 319 in two earlier runs of heavier benches (section 5) |
 
 ## 5. Run Cost
 
 The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
 capacitors in each extracted phase. The figures below are ngspice's own counts ("Total analysis
-time") from the CI run of e7afe7e, one thread a run, with up to eight runs sharing the machine's
-eight cores. That run took 31 minutes of wall time for the whole of `.ci/run`.
+time") from the CI run of 6d3f5e4, one thread a run, with up to eight runs sharing the machine's
+eight cores. That run took 28 minutes of wall time for the whole of `.ci/run`.
 
 | Bench | Simulated | Runs | Time points a us | CPU (s) |
 |---|---|---|---|---|
-| regulate | 0.90 us | slow, tt, fast | 53,100 to 57,400 | 1386 / 1299 / 1295 |
-| startup | 0.55 us | slow, tt, fast | 55,800 to 60,500 | 849 / 880 / 789 |
-| steady, 5 mA | 0.45 us | slow, tt, fast | 52,100 to 55,700 | 713 / 697 / 647 |
-| steady, no load | 0.45 us | tt | 37,000 | 459 |
-| offset | 0.415 us | 30 samples | about 18,700 | 1601 in all |
-| model (block runs) | 6 short runs a corner | slow, tt, fast | | 481 in all |
-| faults (model bench again) | | slow, tt, fast | | 186 |
-| clock_delay, dcm_phase | | | | 65 in all |
+| regulate | 0.90 us | slow, tt, fast | 53,100 to 57,400 | 1197 / 1162 / 1048 |
+| startup | 0.55 us | slow, tt, fast | 55,800 to 60,500 | 799 / 682 / 703 |
+| steady, 5 mA | 0.45 us | slow, tt, fast | 52,100 to 55,700 | 558 / 563 / 541 |
+| steady, no load | 0.45 us | tt | 37,000 | 396 |
+| offset | 0.415 us | 30 samples | about 45,000 | 1372 in all |
+| model (block runs) | 6 short runs a corner | slow, tt, fast | | 530 in all |
+| faults (model bench and bias bench again) | | slow, tt, fast | | 414 in all |
+| bias, clamp, clock_delay, dcm_phase | | 36 short runs | | 67 in all |
 
-The runs sum to 189 core-minutes. The bias and clamp benches (15 short runs each) printed no
-count in that run and are not in the sum, and the planted trim-reference fault stopped at fast
-before its last model runs, so a whole run adds about 5 core-minutes. The CI runs of 137aa5f and
-aa37b31 had summed 226 and 319 core-minutes. The cuts since then are the offset bench at a 40 ps
-step ending at 415 ns (a third fewer time points, no calibrated offset moved by more than
-0.04 mV) and the start-up bench at 0.55 us (`doc/failures.rst`, 2.6 and 2.10). The counts move
-by up to 40% with the machine's load, so a heavily loaded run can still pass 200 core-minutes,
-and the whole-circuit benches are what remains to cut.
+The runs sum to 167 core-minutes. The CI run of e7afe7e, with the same time points in every
+run, summed 189 core-minutes without the bias and clamp benches and with its trim fault stopped
+early, so the count moves by about 15% with the machine's load. The CI runs of 137aa5f and
+aa37b31 had summed 226 and 319 core-minutes on the heavier benches. The cuts since then are the
+offset bench at a 40 ps step ending at 415 ns (a third fewer time points, no calibrated offset
+moved by more than 0.04 mV) and the start-up bench at 0.55 us (`doc/failures.rst`, 2.6 and
+2.10). Magic, KLayout, netgen, Yosys, OpenSTA and Icarus add a few core-minutes that are not
+summed.
 
 The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
