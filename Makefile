@@ -101,7 +101,7 @@ AGREEMENT_CASES := tt:7:28 slow:10:40 fast:5:18
 
 AGREEMENT_VVP := build/agreement/forced.vvp
 
-$(AGREEMENT_VVP): $(RTL_SOURCES) model/decision_pattern.sv model/agreement/forced_cosim.sv
+$(AGREEMENT_VVP): $(RTL_SOURCES) $(RTL_COSIM) model/decision_pattern.sv model/agreement/forced_cosim.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s dcm_forced_cosim -o $@ $^
 

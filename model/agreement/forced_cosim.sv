@@ -6,58 +6,41 @@
 // Inputs: clk, en and the six bits of the below-target cycle count, most
 // significant first. The forced decisions change at the rising clock edge:
 // a strobe of its own, or a delay inside the logic, made ngspice's Icarus
-// shim report time reversals. Outputs as in dcm_controller_cosim.sv, each port within
-// the 32 bits that ngspice's Icarus shim takes.
+// shim report time reversals. The controller sits in its own d_cosim wrapper,
+// so its pins and activity dump are those of the regulator's benches.
 module dcm_forced_cosim (
     input  wire [7:0]  din,
     output wire [19:0] dout_high,
     output wire [2:0]  dout_low
 );
 
-    wire [7:0]  din_known;
-    wire [3:0]  phase_clk;
-    wire [15:0] word;
-    wire [4:0]  trim_target, trim_lower, trim_upper;
-    wire        cal, ready, clamp_source_en, clamp_sink_en;
+    wire        clk = (din[7] === 1'b1);
+    wire [5:0]  below_cycles;
+    wire [18:0] controller_low;
     wire        above_target, above_lower, above_upper;
+    wire        ready = controller_low[2];
+    wire        cal   = controller_low[3];
 
-    for (genvar i = 0; i < 8; i++) begin : input_bit
-        assign din_known[i] = (din[i] === 1'b1);
+    for (genvar i = 0; i < 6; i++) begin : below_bit
+        assign below_cycles[i] = (din[i] === 1'b1);
     end
 
     dcm_decision_pattern pattern (
-        .clk          (din_known[7]),
-        .strobe       (din_known[7]),
-        .ready        (ready),
-        .below_cycles (din_known[5:0]),
-        .above_target (above_target),
-        .above_lower  (above_lower),
-        .above_upper  (above_upper)
+        .clk,
+        .strobe       (clk),
+        .ready,
+        .below_cycles,
+        .above_target,
+        .above_lower,
+        .above_upper
     );
 
-    dcm_controller controller (
-        .clk             (din_known[7]),
-        .en              (din_known[6]),
-        .above_target    (above_target),
-        .above_lower     (above_lower),
-        .above_upper     (above_upper),
-        .phase_clk       (phase_clk),
-        .word            (word),
-        .trim_target     (trim_target),
-        .trim_lower      (trim_lower),
-        .trim_upper      (trim_upper),
-        .cal             (cal),
-        .ready           (ready),
-        .clamp_source_en (clamp_source_en),
-        .clamp_sink_en   (clamp_sink_en)
+    dcm_controller_cosim controller_pins (
+        .din       ({din[7], din[6], above_target, above_lower, above_upper}),
+        .dout_high (dout_high),
+        .dout_low  (controller_low)
     );
 
-    assign dout_high = {phase_clk, word};
-    assign dout_low  = {ready, cal, above_target};
-
-    initial begin
-        $dumpfile("controller.vcd");
-        $dumpvars(0, controller);
-    end
+    assign dout_low = {ready, cal, above_target};
 
 endmodule
