@@ -29,6 +29,7 @@ SETTLE = 20e-9              # s at the start of the comparator runs left out
 LONG_WINDOW = 150e-9        # s, least on-time of a clamp branch read for its current
 AVERAGE_WINDOW = (100e-9, 10e-9)  # s before the end of that on-time
 CLAMP_CYCLE = 5e-9          # s, one master cycle
+MASTER_PERIOD_NS = 5.0
 SMOOTHING = 0.4e-9          # s, averaging width that finds a packet among spikes
 
 # Sane ranges of the written parameters
@@ -608,6 +609,12 @@ def block_cpu(folder):
     return sum(analysis_seconds(log) for log in logs)
 
 
+def series_after_sample(series_on_ns, sample_ns):
+    """Series switch-on of the phase that rose at a master edge, after the
+    comparators' sample half a master period later, ns."""
+    return series_on_ns - (MASTER_PERIOD_NS / 2 + sample_ns)
+
+
 def extract(folder, corner, vdd):
     folder = Path(folder)
     if corner not in CORNERS:
@@ -619,6 +626,7 @@ def extract(folder, corner, vdd):
     figures.update(sample_figures(read_wrdata(folder / "comparator_sample.dat"), vdd))
     figures.update(decide_figures(read_wrdata(folder / "comparator_decide.dat"), vdd, figures["sample_ns"] * 1e-9))
     figures.update(clamp_figures(read_wrdata(folder / "clamp.dat"), vdd))
+    figures["series_after_sample_ns"] = series_after_sample(figures["series_on_ns"], figures["sample_ns"])
     figures["block_cpu_s"] = block_cpu(folder)
     for name, value in figures.items():
         if not math.isfinite(value):

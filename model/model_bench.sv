@@ -215,6 +215,8 @@ module model_bench;
     logic       configured  = 1'b0;
     logic       held_mode   = 1'b0;
     logic       forced_mode = 1'b0;
+    logic       random_mode = 1'b0;
+    int         seed        = 1;
     logic [15:0] held_word  = '0;
 
     // core and comparator inputs, in V, pF, ohm, ns and mA
@@ -265,8 +267,11 @@ module model_bench;
             held_mode = 1'b1;
         else if (mode == "forced")
             forced_mode = 1'b1;
+        else if (mode == "random")
+            random_mode = 1'b1;
         else if (mode != "closed")
-            $fatal(1, "model_bench: mode %s is not closed, held or forced", mode);
+            $fatal(1, "model_bench: mode %s is not closed, held, forced or random", mode);
+        void'($value$plusargs("seed=%d", seed));
 
         if (!$value$plusargs("params=%s", params_file))
             $fatal(1, "model_bench: +params=FILE is required");
@@ -500,9 +505,24 @@ module model_bench;
         .above_upper  (forced_upper)
     );
 
-    assign above_target = forced_mode ? forced_target : compared_target;
-    assign above_lower  = forced_mode ? forced_lower  : compared_lower;
-    assign above_upper  = forced_mode ? forced_upper  : compared_upper;
+    logic walk_target;
+    logic walk_lower;
+    logic walk_upper;
+
+    dcm_decision_walk walk (
+        .clk,
+        .strobe       (forced_strobe),
+        .cal,
+        .ready,
+        .seed,
+        .above_target (walk_target),
+        .above_lower  (walk_lower),
+        .above_upper  (walk_upper)
+    );
+
+    assign above_target = forced_mode ? forced_target : random_mode ? walk_target : compared_target;
+    assign above_lower  = forced_mode ? forced_lower  : random_mode ? walk_lower  : compared_lower;
+    assign above_upper  = forced_mode ? forced_upper  : random_mode ? walk_upper  : compared_upper;
 
     // -------------------------------------------------------------------------
     // Clamp

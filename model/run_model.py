@@ -24,8 +24,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "dcm_controller.sv"
 RTL = [ROOT / "rtl" / name for name in ("dcm_clock_gate.sv", "dcm_word_select.sv", "dcm_late_select.sv")]
 MODEL = [ROOT / "model" / name for name in ("dcm_core_model.sv", "dcm_comparator_model.sv",
-                                            "dcm_clamp_model.sv", "decision_pattern.sv",
+                                            "dcm_clamp_model.sv", "decision_pattern.sv", "decision_walk.sv",
                                             "model_bench.sv")]
+# the window law of the drawn phase, kept so the agreement runs can repeat it
+WINDOW_LAW = ROOT / "model" / "agreement" / "window_law"
+WINDOW_CONTROLLER = WINDOW_LAW / "dcm_controller.sv"
+WINDOW_RTL = [ROOT / "rtl" / "dcm_clock_gate.sv", WINDOW_LAW / "dcm_word_select.sv", WINDOW_LAW / "dcm_late_select.sv"]
 TRIAL_PATCH = ROOT / "model" / "trial_law.patch"
 CHECKS = ROOT / "model" / "controller_checks.sv"
 COMPILE = ["iverilog", "-g2012", "-Wall", "-s", "model_bench"]
@@ -215,7 +219,7 @@ def figures(wave, events, start, stop):
 # ------------------------------------------------------------------------------
 
 def trial_controller(work, patch=None):
-    """A copy of the landed controller in work with the trial law's patch applied."""
+    """A copy of the window law's controller in work with the trial law's patch applied."""
     patch = Path(TRIAL_PATCH if patch is None else patch)
     if not patch.is_file():
         raise ModelError(f"--controller trial needs {patch}, which does not exist")
@@ -231,18 +235,31 @@ def trial_controller(work, patch=None):
     # so that runs in parallel never read a half-written copy.
     scratch = Path(tempfile.mkdtemp(prefix="patch_", dir=folder))
     patched = scratch / CONTROLLER.name
-    shutil.copyfile(CONTROLLER, patched)
+    shutil.copyfile(WINDOW_CONTROLLER, patched)
     result = subprocess.run(["patch", "--batch", "--forward", "--no-backup-if-mismatch", "--reject-file=-",
                              str(patched), str(patch)], capture_output=True, text=True)
     if result.returncode != 0:
         shutil.rmtree(scratch)
-        raise ModelError(f"{patch} does not apply to {CONTROLLER.relative_to(ROOT)}:\n"
+        raise ModelError(f"{patch} does not apply to {WINDOW_CONTROLLER.relative_to(ROOT)}:\n"
                          f"{(result.stdout + result.stderr).strip()}")
     copy = folder / CONTROLLER.name
     if not copy.is_file() or copy.read_bytes() != patched.read_bytes():
         os.replace(patched, copy)
     shutil.rmtree(scratch)
     return copy
+
+
+def controller_source(work, name):
+    """The controller source that --controller names: landed, window, trial, or a file."""
+    if name == "landed":
+        return CONTROLLER
+    if name == "window":
+        return WINDOW_CONTROLLER
+    if name == "trial":
+        return trial_controller(work)
+    if not Path(name).is_file():
+        raise ModelError(f"--controller {name}: no such file")
+    return Path(name).resolve()
 
 
 def build(work, controller, checks=False):
@@ -252,14 +269,23 @@ def build(work, controller, checks=False):
     """
     if shutil.which("iverilog") is None:
         raise ModelError("iverilog is not on PATH")
-    sources = RTL + [Path(controller)] + MODEL + ([CHECKS] if checks else [])
+    window = Path(controller) == WINDOW_CONTROLLER or Path(controller).parent.name == "trial"
+    sources = (WINDOW_RTL if window else RTL) + [Path(controller)] + MODEL + ([CHECKS] if checks else [])
     command = COMPILE + (["-s", "controller_checks"] if checks else [])
     digest = hashlib.sha256(" ".join(command).encode())
     for source in sources:
         if not source.is_file():
             raise ModelError(f"{source}: no such source")
         digest.update(str(source).encode() + b"\0" + source.read_bytes() + b"\0")
-    variant = ("trial" if Path(controller) != CONTROLLER else "landed") + ("_checked" if checks else "")
+    if Path(controller) == CONTROLLER:
+        variant = "landed"
+    elif Path(controller) == WINDOW_CONTROLLER:
+        variant = "window"
+    elif Path(controller).parent.name == "trial":
+        variant = "trial"
+    else:
+        variant = "law_" + hashlib.sha256(str(controller).encode()).hexdigest()[:12]
+    variant += "_checked" if checks else ""
     image = Path(work) / f"model_{variant}.vvp"
     stamp = Path(work) / f"model_{variant}.sha256"
     if image.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
@@ -303,7 +329,8 @@ def plusargs(options, params_file, start, tstop, folder):
     args = [f"+params={params_file}", f"+mode={options.mode}", f"+tstop_ns={tstop:.6f}",
             f"+record_from_ns={start:.6f}", f"+out={folder / 'vout.txt'}", f"+events={folder / 'events.txt'}",
             f"+vout_start={options.vout_start:.9g}", f"+delay_shift_ns={options.delay_shift_ns:.9g}",
-            f"+unit_scale={options.unit_scale:.9g}", f"+below_cycles={options.below_cycles}"]
+            f"+unit_scale={options.unit_scale:.9g}", f"+below_cycles={options.below_cycles}",
+            f"+seed={options.seed}"]
     if options.first_rise_ns is not None:
         args.append(f"+first_rise_ns={options.first_rise_ns:.9g}")
     if options.en_ns is not None:
@@ -356,7 +383,7 @@ def simulate(options):
 
     work = Path(options.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    controller = trial_controller(work) if options.controller == "trial" else CONTROLLER
+    controller = controller_source(work, options.controller)
     if options.checks and options.mode == "held":
         raise ModelError("the controller's checks need the controller: not in held mode")
     image = build(work, controller, options.checks)
@@ -387,7 +414,7 @@ def run(options):
             raise ModelError("the controller's checks printed no count")
         values["check_failures"] = int(found[1])
         for line in output.splitlines():
-            if line.startswith("check:"):
+            if line.startswith(("check:", "check_cases")):
                 print(line, file=sys.stderr)
     if options.mode == "closed" and (options.profile == "regulate"
                                      or (options.load_pwl is None and options.load_ma == 10.0)):
@@ -398,7 +425,8 @@ def run(options):
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True, help="parameter file")
-    parser.add_argument("--mode", choices=("closed", "held", "forced"), default="closed")
+    parser.add_argument("--mode", choices=("closed", "held", "forced", "random"), default="closed")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the random decisions")
     load = parser.add_mutually_exclusive_group()
     load.add_argument("--load-ma", type=float, default=10.0, help="constant load, mA (10 if no load is given)")
     load.add_argument("--load-pwl", help="load file of 'time_ns current_ma' lines")
@@ -413,7 +441,8 @@ def arguments(argv):
     parser.add_argument("--en-ns", type=float, help="EN rises, ns (default ten cycles in)")
     parser.add_argument("--delay-shift-ns", type=float, default=0.0)
     parser.add_argument("--unit-scale", type=float, default=1.0)
-    parser.add_argument("--controller", choices=("landed", "trial"), default="landed")
+    parser.add_argument("--controller", default="landed",
+                        help="landed, window (the drawn phase's law), trial, or a controller source file")
     parser.add_argument("--checks", action="store_true", help="compile in the controller's self-checks")
     parser.add_argument("--window", type=float, nargs=2, metavar=("START", "STOP"), help="ns")
     parser.add_argument("--tstop-ns", type=float)

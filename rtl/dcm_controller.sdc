@@ -49,12 +49,6 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports en]
 set_output_delay -max [expr {-$latch_close_earliest}] -clock clk [get_ports {word[*]}]
 set_output_delay -min [expr {-$latch_close_latest}]   -clock clk [get_ports {word[*]}]
 
-# A phase's code is written at the falling edge after that phase rises and is
-# read only when it rises again, three and a half cycles later.
-set codes [get_cells {phase\[?\].code_sky130_fd_sc_hd__df*}]
-set_multicycle_path -setup 4 -from $codes -to [get_ports {word[*]}]
-set_multicycle_path -hold  3 -from $codes -to [get_ports {word[*]}]
-
 # The reset holds for at least four cycles each way, and what it clears on a
 # falling edge holds its value until cal rises after the release.
 set history [get_cells {*disable_history*sky130_fd_sc_hd__df*}]

@@ -10,9 +10,6 @@ module dcm_word_select (
     input  logic       enable,
     input  logic       full_allowed,
     input  logic       zero_allowed,
-    input  logic       hold_up,
-    input  logic       hold_down,
-    input  logic [3:0] code,
     input  logic [3:0] code_up,
     input  logic [3:0] code_down,
     output logic [3:0] word
@@ -38,27 +35,10 @@ module dcm_word_select (
         .Y   (keep)
     );
 
-    logic [3:0] up;
-    logic [3:0] down;
-
     for (genvar j = 0; j < 4; j++) begin : bit_select
-        sky130_fd_sc_hd__mux2_1 up_mux (
-            .A0  (code_up[j]),
-            .A1  (code[j]),
-            .S   (hold_up),
-            .X   (up[j])
-        );
-
-        sky130_fd_sc_hd__mux2_1 down_mux (
-            .A0  (code_down[j]),
-            .A1  (code[j]),
-            .S   (hold_down),
-            .X   (down[j])
-        );
-
         sky130_fd_sc_hd__mux2_1 step_mux (
-            .A0  (up[j]),
-            .A1  (down[j]),
+            .A0  (code_up[j]),
+            .A1  (code_down[j]),
             .S   (above_target),
             .X   (stepped[j])
         );
@@ -74,7 +54,7 @@ module dcm_word_select (
 `else
     assign word = {4{~above_lower & full_allowed}}
                 | ({4{~(above_upper & zero_allowed) & enable}}
-                   & (above_target ? (hold_down ? code : code_down) : (hold_up ? code : code_up)));
+                   & (above_target ? code_down : code_up));
 `endif
 
 endmodule

@@ -30,6 +30,7 @@ SETTLE_WINDOW = 100e-9  # median window of the start-up figure, s
 SETTLE_BAND = 10e-3     # V
 RECOVERY_WINDOW = 20e-9 # median window of the recovery figures, s
 CLAMP_AFTER_READY = 20e-9  # s
+READY_PEAK_WINDOW = 100e-9  # s
 
 
 class MeasureError(Exception):
@@ -340,6 +341,16 @@ def bench_steady(data, corner, folder):
             "vin_mw": pins["vin"] * 1e3}
 
 
+def ready_peak(time, vout, ready_at, window=READY_PEAK_WINDOW):
+    """Highest output in the window after READY, over target."""
+    inside = (time >= ready_at) & (time <= ready_at + window)
+    if time[-1] < ready_at + window:
+        raise MeasureError(f"the run ends {(ready_at + window - time[-1]) * 1e9:.1f} ns before the READY window does")
+    if not np.any(inside):
+        raise MeasureError("no samples in the READY window")
+    return float(np.max(vout[inside])) - TARGET
+
+
 def bench_regulate(data, corner, folder):
     time, vout, load = vector(data, "time"), vector(data, "v_vout"), vector(data, "i_load")
     up, down = load_steps(time, load, 1e-3, 10e-3)
@@ -371,6 +382,7 @@ def bench_regulate(data, corner, folder):
     ready = crossings(time, vector(data, "v_ready"), threshold, True)
     if len(ready) == 0 or ready[-1] >= light[0]:
         raise MeasureError("READY did not rise before the 1 mA window")
+    figures["ready_peak_mv"] = ready_peak(time, vout, float(ready[-1])) * 1e3
     for name, (event, stop, window) in (("ready", (float(ready[-1]), up, light[0])),
                                         ("up", (up, down, heavy[0])),
                                         ("down", (down, float(time[-1]), None))):
@@ -429,7 +441,7 @@ BENCHES = {"steady": (bench_steady, ("median_error_mv", "ripple_mv", "pin_mw", "
            "regulate": (bench_regulate, ("median_1ma_error_mv", "median_10ma_error_mv", "ripple_1ma_mv",
                                          "ripple_10ma_mv", "efficiency_10ma_pct", "undershoot_mv",
                                          "overshoot_mv", "overrides", "code_spread",
-                                         "settled_before_1ma_ns", "settled_before_10ma_ns")),
+                                         "settled_before_1ma_ns", "settled_before_10ma_ns", "ready_peak_mv")),
            "startup": (bench_startup, ("settle_ns", "clamp_before_ready_pc", "clamp_sink_after_ready_pc"))}
 
 

@@ -189,6 +189,41 @@ def test_regulate_figures(monkeypatch, first, second):
     assert figures["recovery_ready_ns"] == pytest.approx(0, abs=1e-6)
     assert figures["settled_before_1ma_ns"] == pytest.approx(51, abs=0.01)
     assert figures["settled_before_10ma_ns"] == pytest.approx(200 - figures["recovery_up_ns"], abs=1e-6)
+    assert figures["ready_peak_mv"] == pytest.approx(4, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Highest output after READY
+# ------------------------------------------------------------------------------
+# A 30 mV bump 60 ns after READY counts, a 50 mV one 120 ns after it and a
+# 70 mV one before it do not.
+
+def bumped(ready_at, bumps):
+    time = np.linspace(0, 400 * NS, 40001)
+    vout = np.full_like(time, 0.700)
+    for moment, height in bumps:
+        vout += height * np.exp(-(((time - moment) / (3 * NS)) ** 2))
+    return time, vout
+
+
+@pytest.mark.parametrize("order", [((60, 0.030), (120, 0.050)), ((120, 0.050), (60, 0.030))])
+def test_ready_peak_counts_the_window_only(order):
+    ready_at = 100 * NS
+    bumps = [(ready_at + offset * NS, height) for offset, height in order] + [(50 * NS, 0.070)]
+    time, vout = bumped(ready_at, bumps)
+    assert measure.ready_peak(time, vout, ready_at) == pytest.approx(0.030, abs=1e-4)
+
+
+def test_ready_peak_below_target_is_negative():
+    time, vout = bumped(100 * NS, [])
+    vout = vout - 0.040 * (time > 90 * NS)
+    assert measure.ready_peak(time, vout, 100 * NS) == pytest.approx(-0.040, abs=1e-6)
+
+
+def test_ready_peak_fails_on_a_short_run():
+    time, vout = bumped(100 * NS, [])
+    with pytest.raises(measure.MeasureError, match="before the READY window"):
+        measure.ready_peak(time, vout, 350 * NS)
 
 
 # ------------------------------------------------------------------------------

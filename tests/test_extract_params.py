@@ -439,3 +439,12 @@ def test_command_rejects_an_unknown_corner(tmp_path, capsys):
                            "--out", str(tmp_path / "model_params.txt")])
     assert status == 1
     assert "corner nokit" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Instants
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("series_on, sample, expected", [(3.3, 0.5, 0.3), (2.7, 0.5, -0.3), (4.4, 0.7, 1.2)])
+def test_series_after_sample(series_on, sample, expected):
+    assert extract.series_after_sample(series_on, sample) == pytest.approx(expected)

@@ -170,3 +170,24 @@ def test_statistics_from_values(tmp_path):
         calibration.statistics_from_values(path)
     with pytest.raises(calibration.CalibrationError):
         calibration.statistics_from_values(tmp_path / "none.csv")
+
+
+# ------------------------------------------------------------------------------
+# records.py law variants
+# ------------------------------------------------------------------------------
+
+def test_law_variant_replaces_each_constant(tmp_path):
+    copy = records.law_variant(tmp_path, (3, 1, 4)).read_text()
+    assert "localparam int          KP            = 3;" in copy
+    assert "localparam int          FORCE_HOLD    = 1;" in copy
+    assert "localparam int          OVERRIDE_STEP = 4;" in copy
+    landed = records.run_model.CONTROLLER.read_text()
+    assert "KP            = 1;" in landed and "FORCE_HOLD    = 3;" in landed
+
+
+def test_law_variant_needs_each_constant(tmp_path, monkeypatch):
+    source = tmp_path / "dcm_controller.sv"
+    source.write_text("localparam int KP = 1;\nlocalparam int FORCE_HOLD = 3;\n")
+    monkeypatch.setattr(records.run_model, "CONTROLLER", source)
+    with pytest.raises(records.RecordError, match="OVERRIDE_STEP"):
+        records.law_variant(tmp_path / "work", (1, 3, 2))

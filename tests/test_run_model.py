@@ -211,14 +211,14 @@ def test_trial_patch_missing_garbled_or_foreign(tmp_path):
 
 
 def test_trial_patch_applies_to_a_copy(tmp_path):
-    landed = model.CONTROLLER.read_text().splitlines(keepends=True)
+    landed = model.WINDOW_CONTROLLER.read_text().splitlines(keepends=True)
     changed = [line.replace("localparam int          HOLD_CYCLES  = 8;", "localparam int          HOLD_CYCLES  = 6;")
                for line in landed]
     patch = tmp_path / "trial.patch"
     patch.write_text("".join(difflib.unified_diff(landed, changed, "rtl/dcm_controller.sv", "rtl/dcm_controller.sv")))
     copy = model.trial_controller(tmp_path, patch)
     assert "HOLD_CYCLES  = 6;" in copy.read_text()
-    assert "HOLD_CYCLES  = 8;" in model.CONTROLLER.read_text()
+    assert "HOLD_CYCLES  = 8;" in model.WINDOW_CONTROLLER.read_text()
 
 
 def test_trial_run_without_patch_fails(tmp_path, monkeypatch):

@@ -47,7 +47,6 @@ compile() {
 
 compile calibration_test "$tests/dcm_plant.sv" "$tests/calibration_test.sv"
 compile park_test        "$tests/dcm_plant.sv" "$tests/park_test.sv"
-compile override_test    "$tests/override_test.sv"
 compile reset_test       "$tests/reset_test.sv"
 
 # ------------------------------------------------------------------------------
@@ -82,6 +81,14 @@ if [ -z "${defines[*]}" ]; then
         failures=$((failures + $(figure check_failures "$log")))
         loop_failures=$((loop_failures + $(figure loop_failures "$log")))
     done
+
+    # Random-walk decisions reach every override, hold and blanking case.
+    log=$build/model_random.log
+    python3 "$root/model/run_model.py" --params "$root/model/params/tt.txt" --mode random --seed 7 --checks \
+        --load-ma 0 --tstop-ns 20000 --window 19600 20000 --work "$build/model" > "$log" 2>&1 \
+        || { cat "$log" >&2; fail_to_run "the random-decision run failed"; }
+    grep -E '^check_cases' "$log" | sed "s/^/model random /"
+    failures=$((failures + $(figure check_failures "$log")))
 fi
 
 simulate "$build/calibration_test.log" calibration_test.vvp
@@ -89,9 +96,6 @@ failures=$((failures + $(figure calibration_failures "$build/calibration_test.lo
 
 simulate "$build/park_test.log" park_test.vvp
 failures=$((failures + $(figure park_failures "$build/park_test.log")))
-
-simulate "$build/override_test.log" override_test.vvp
-failures=$((failures + $(figure override_failures "$build/override_test.log")))
 
 simulate "$build/reset_test.log" reset_test.vvp
 failures=$((failures + $(figure reset_failures "$build/reset_test.log")))

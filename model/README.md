@@ -61,7 +61,8 @@ below uses those. Its options are plusargs, listed below.
 | Plusarg | Default | Meaning |
 |---|---|---|
 | +params=FILE | required | parameter file (`name = value`, every name required) |
-| +mode=closed, held or forced | closed | see below |
+| +mode=closed, held, forced or random | closed | see below |
+| +seed=N | 1 | seed of the random decisions |
 | +code=K or +codes=A,B,C,D | | held codes (held mode only) |
 | +below_cycles=M | 0 | forced cycles below target after ready |
 | +load_ma=X or +load_pwl=FILE | 10 mA | constant load, or `time_ns current_ma` lines joined linearly |
@@ -78,19 +79,25 @@ rising edge after 50 ns, every word is held at its code, and the clamp is off. I
 controller runs and `decision_pattern.sv` gives the decisions: above_lower stays 1 and
 above_upper 0, and above_target is 0 until the first falling edge after ready. From there it is
 0 for M cycles, then repeats 0, 0, 1, 1, 1, 1, 0, 0, each value presented sample_ns + decide_ns
-after its falling edge. The same module drives the transistor run of the forced sequence.
+after its falling edge. The same module drives the transistor run of the forced sequence. In
+random mode `decision_walk.sv` gives the decisions from a random walk of the output level in steps
+of the window, with an occasional jump across it, so every override, hold and blanking case comes
+up. Its decisions are contradictory while the inputs are shorted, up to the first falling edge
+after calibration.
 
 The waveform record has one `time_ns vout_v` row every 10 ps. The event record has one row a
 master rising edge, read 1 ps after it: the three decisions, the four phase codes
 (`controller.phase[p].code`, or the held codes), the words that the phases hold latched, ready
-and cal. A trial controller law must keep the registers `phase[p].code`.
+and cal. A controller under test must keep the signals `phase[p].code`.
 
 ## 4. Runner
 
 `run_model.py` builds the bench once per controller into its work folder (`build/model` unless
 `--work` is given), reuses the image while no source changes, runs vvp, and prints the figures of
-the window. With `--controller trial`, `model/trial_law.patch` is applied to a copy of
-`rtl/dcm_controller.sv` in the work folder, and the copy is built instead.
+the window. `--controller window` builds the window law of the drawn phase, kept in
+`agreement/window_law/` for the agreement runs. With `--controller trial`,
+`model/trial_law.patch` is applied to a copy of that law in the work folder, and the copy is
+built instead. Any other value names a controller source file.
 
 ```
 python3 model/run_model.py --params tests/cases/model_params_tt.txt --load-ma 10
@@ -114,10 +121,12 @@ exit status 1 and a message. The tests are in `tests/test_run_model.py`.
 
 `--profile regulate` gives the regulate bench's load (1 mA, 10 mA from 450 ns, 1 mA from 800 ns,
 10 ns edges) and its 10 mA window (605 to 805 ns). `--checks` compiles `controller_checks.sv` as
-a second top: it counts a code that steps other than by one unit at its own turn in the
-direction of the decision, a word that is neither its code stepped by one nor the override that
-an unblanked threshold decision demands, a clamp enable during calibration, before READY or on a
-blanked side, a phase clock out of its order or duty, and a run that never reaches READY.
+a second top. It models the loop law from the decisions alone and counts a total code that steps
+other than the law says, a phase code that is not the integer part of (N + p) / 4, a word that is
+neither the override that a threshold decision demands nor its code one unit past N's step with
+KP, a clamp enable that is not armed as the law says or is set during calibration, a phase clock
+out of its order or duty, and a run that never reaches READY. In random mode it also fails a run
+with fewer than 20 full overrides, 20 zero ones or 20 held-off crossings.
 
 ## 5. Parameters From Block Runs
 
@@ -133,8 +142,10 @@ listed below.
 | `blocks/comparator_trip.sp`, `comparator_sample.sp`, `comparator_decide.sp` | clock buffer and a comparator loaded as in the core | trim_step_mv, sample_ns, decide_ns |
 | `blocks/clamp.sp` | bias and clamp | clamp_source_ma, clamp_sink_ma, clamp_delay_ns |
 
-The bench then runs the model on the regulate profile and prints `ripple_10ma_mv` for the model
-goals. The bench capacitor's device count follows `benches/fixture.sp`, or `--at bench_devices=N`.
+It also prints `series_after_sample_ns`, the series switch-on of a phase after the comparators'
+sample of the same cycle, which the rows series_after_sample_tt, _slow and _fast hold within the
+delay margin over which the loop law was accepted. The bench then runs the model on the regulate
+profile and prints `ripple_10ma_mv` for the model goals. The bench capacitor's device count follows `benches/fixture.sp`, or `--at bench_devices=N`.
 `make model-params` copies each corner's file to `params/`, from which the records and the
 controller's bench run.
 
@@ -145,11 +156,15 @@ with every code held) and `agreement/forced.sp` (the same through the controller
 decision sequence of forced mode) at each corner on the bench capacitor of the transistor loop
 figures (285 devices), and compares the model's band, median and folded packet with them in
 `agreement.py`. It then runs `records.py spread`, the regulate profile from two start voltages
-with the switching delay moved by -1, 0 and +1 ns, for the landed law and the trial law. The
+with the switching delay moved by -1, 0 and +1 ns, for the window law and the trial law. The
 result is `doc/model_agreement.txt`.
 
-`make model-records` runs `records.py sweep` (1 to 10 mA, the same start states and delays),
-`records.py steps` (eight 1 to 10 mA load changes, 400 ns apart) and `calibration.py` (1,000
+`make model-records` runs `records.py sweep` (1 to 10 mA, the same start states, the switching
+delay moved by 1 ns either way, 1.16 ns at slow, and the unit charge by 15% either way, against a
+band limit of 25 mV, 19.8 mV at tt), `records.py steps` (eight 1 to 10 mA load changes, 400 ns
+apart), `records.py spread` (the landed law on the regulate profile) and `calibration.py` (1,000
 fixed-seed draws of the pre-calibration trip points from `offset_statistics.txt`, searched by the
 controller against the model's comparators) on `params/`. The result is `doc/model_records.txt`.
-`make offset-statistics` remakes `offset_statistics.txt` from the offset bench.
+`make model-law` varies KP, the forced hold and the override step on copies of the controller
+(`records.py law`) and writes `doc/model_law.txt`. `make offset-statistics` remakes
+`offset_statistics.txt` from the offset bench.

@@ -3,24 +3,31 @@
 ## 1. Design
 
 The controller is the regulator's only logic. It generates the four phase clocks, searches the
-three comparator trims at enable, and then modulates the cells of each phase by dithering a
-4-bit code a phase. It is synthesisable SystemVerilog for sky130_fd_sc_hd and runs in ngspice
-through d_cosim (Icarus) in the regulator benches.
+three comparator trims at enable, and then modulates the cells of the four phases from one total
+code N (0 to 60) that they share. Phase p's code is the integer part of (N + p) / 4, so the four
+codes sum to N and stay within one step of each other at every moment. It is synthesisable
+SystemVerilog for sky130_fd_sc_hd and runs in ngspice through d_cosim (Icarus) in the
+regulator benches.
 
-Each phase keeps its own code. The word that a phase latches is combinational from the live
-comparator decisions: full scale below the lower threshold, zero above the upper one, and
-otherwise its code plus one (VOUT below target) or minus one (VOUT above target). The code then
-takes the stepped value at the falling edge after the phase rises, so the override acts on the
-applied word only. For four cycles after an override ends, the opposite override and clamp are
-blanked. No code steps up for four cycles after a zero override, and none steps down for eight
-cycles after a full-scale one, so the codes do not unlearn the charge that the override has just
-committed. The longer hold after full scale keeps a heavy load from settling into a cycle of full
-overrides and steps down, and it is one sided because holds on both sides froze the codes when
-both overrides fired in turn (`doc/failures.rst`, 4.16).
+Inside the window N moves one unit a cycle on the target decision. The word that the turning
+phase latches is its code at N stepped by the live decision, plus one more unit (KP) in the same
+direction, which N does not keep, so every turn carries exactly KP units of proportional action.
+Below the lower threshold the turning phase takes full scale, and above the upper one zero. One
+forced phase is taken a crossing: the same side is held off for three cycles, until that phase's
+packet has been sampled, and KP is held back for the same time. An override also moves N two
+more units towards the load, so that a state in which overrides carry part of the load cannot
+last. The clamp of a side is armed only once a forced packet of the crossing has been seen and
+the output is still outside the window. After a crossing ends, the opposite override and clamp
+are blanked for four cycles. The figures were chosen on the real-number model
+(`doc/design_review.rst`, section 4).
 
-Note that nothing holds the four codes together, and they drift apart until two phases or one
-carry the load (section 9). Codes held within one step of each other were tried and not kept
-(`doc/failures.rst`, 4.7 to 4.9).
+| Constant | Value | Meaning |
+|---|---|---|
+| KP | 1 | proportional units of every turn, held back while a forced packet lands |
+| FORCE_HOLD | 3 | cycles a forced phase holds its own side off |
+| OVERRIDE_STEP | 2 | units that an override moves N, besides its step of one |
+| BLANK_CYCLES | 4 | cycles the opposite side stays blanked after a crossing |
+| TOTAL_FULL | 60 | N at full scale; a step that would pass 0 or 60 stops there |
 
 The sources are listed below.
 
@@ -28,7 +35,7 @@ The sources are listed below.
 |---|---|
 | `dcm_controller.sv` | the controller |
 | `dcm_word_select.sv` | one phase's word from the decisions (kit cells under `DCM_SKY130_CELLS`) |
-| `dcm_late_select.sv` | late select of a prepared value, and a fanout buffer (kit cells) |
+| `dcm_late_select.sv` | four-way late select, override detect, late OR and fanout buffer (kit cells) |
 | `dcm_clock_gate.sv` | latch clock gate (kit's `dlclkp` under `DCM_SKY130_CELLS`) |
 | `dcm_controller_cosim.sv` | d_cosim wrapper, writes `controller.vcd` |
 | `dcm_controller_synth.tcl`, `dcm_controller.sdc` | synthesis script and timing constraints |
@@ -57,10 +64,16 @@ Phases switch on rising edges of clk and the comparators decide on falling edges
 that a word depends on changes at a falling edge, or with the decisions after it, and never at a
 rising edge. Each phase clock passes `dcm_clock_delay` in the core, so the phase latch closes 1.35
 to 2.06 ns after the controller's phase clock rises (clock_delay bench on the extracted phase,
-fast and slow). The
-decision-to-word path therefore has half a cycle plus that delay. The code registers sample
-the target decision at the falling edge after their phase rises. The comparator changes it only
-after that edge, so the register takes the same decision that the phase latched.
+fast and slow). The decision-to-word path therefore has half a cycle plus that delay.
+
+At each falling edge the decisions are still those that the phase which has just risen latched,
+and the controller takes its step of N from them. For the phase that turns at the next rising
+edge it registers both outcomes of the live decision (its code one unit above N plus KP, and one
+unit below N minus KP), so the word path is a multiplexer and an and-or gate. The arithmetic
+of those outcomes starts from N's registers and runs for a whole cycle. The decisions select
+among the four outcomes of the edge (step up, step down, full, zero) in a last four-way
+multiplexer, for N, its limit flags and the phase's outcomes alike, because they arrive only
+2.1 ns after the falling edge at slow.
 
 The sequence from enable is given below in rising edges of clk.
 
@@ -104,19 +117,22 @@ its reference.
 
 ## 6. Overrides and blanking
 
-After a low-threshold override ends, the zero override and the clamp's sink branch are blanked
-for four rising edges. After a high-threshold override ends, the full-scale override and the
-source branch are blanked the same way. Both blank flags are flops of their own, because they
-select the word half a cycle later. The codes' hold after full scale counts eight edges in a
-flop of its own, and the code registers read both holds through buffers. Blanking state is cleared while ready is low, so the decisions
-taken with shorted inputs never act.
+A threshold decision that is not held off or blanked forces the turning phase's word. The forced
+side is then held off for three rising edges, and the opposite side is blanked while the crossing
+lasts and for four rising edges after it. All of this state sits in flops that change at falling
+edges and is cleared asynchronously while ready is low, so the decisions taken with shorted
+inputs never act. The clamp enables are flops of their own, armed once the crossing's forced
+packet has been seen and cleared when the output returns inside the window.
 
 ## 7. Clock gating and power
 
-The per-phase codes, the trims and the search, the EN history and the blanking state sit behind
-seven latch clock gates. Only the synchroniser, the run flops and the phase clocks run on every
-edge. A code at a rail that its decision pushes further keeps its clock off, which is every turn
-with no load.
+N and its limit flags run on a clock that is gated off whenever N cannot move, which is every
+cycle at no load. The override state runs on a second gated clock that only runs while a
+threshold decision or its hold lasts. A phase reloads its two outcomes at its turn only within
+four cycles of a change or while the decision asks for a step up or an override, and each phase
+has its own arithmetic, so nothing toggles at rest. The trims and the search and the EN history
+have gates of their own. Only the synchroniser, the run flops and the phase clocks run on every
+edge.
 
 The power below is OpenSTA's, over 200 ns after settling in the plant test, with a gate-level
 replay of the run's inputs into the synthesized netlist (`make -f rtl/rtl.mk controller-power`).
@@ -124,8 +140,11 @@ It is an estimate, because ngspice does not simulate the controller's supply cur
 
 | Activity | Liberty view | Power |
 |---|---|---|
-| tt, 10 mA | tt_025C_1v80 | 0.295 mW |
-| tt, no load (codes near 0) | tt_025C_1v80 | 0.164 mW |
+| tt, 10 mA (N moves every cycle) | tt_025C_1v80 | 0.80 mW |
+| tt, no load (N at 0) | tt_025C_1v80 | 0.18 mW |
+
+The figure at 10 mA is over the 0.35 mW of the plan's budget, because every cycle now moves N,
+its flags and the outcomes of one phase (`doc/failures.rst`, 7.4).
 
 ## 8. Co-simulation
 
@@ -154,41 +173,41 @@ hand-run check of the wiring at tt.
 `tests/controller/run.sh` (make target `controller-test`) runs the tests below and prints
 `failures` and `unknown_outputs`, the loop checks of the model runs as `loop_failures`, then
 OpenSTA's setup and hold slack of the synthesized netlist at ss_n40C_1v76
-(`setup_slack_slow_ns`, `hold_slack_slow_ns`). With `--gate` it runs the Icarus tests on the
-synthesized netlist with the kit's cell models, without the model runs, whose checks read the
-controller's registers by name.
+(`setup_slack_slow_ns`, `hold_slack_slow_ns`). With `--gate` it runs the calibration, park and
+reset tests on the synthesized netlist with the kit's cell models, without the model runs, whose
+checks read the controller's registers by name.
 
 | Test | Checks |
 |---|---|
-| model runs | the controller around the real-number model (`model/`) with each corner's parameters from `model/params/`, 1 to 10 mA, 1.4 us: the self-checks of `model/controller_checks.sv` (code steps, words against their codes and overrides, clamp enables, phase clock order, READY) count into failures; a band over 25 mV, a code spread over one or an override in the steady window from 1.0 to 1.4 us counts into loop_failures |
+| model runs | the controller around the real-number model (`model/`) with each corner's parameters from `model/params/`, 1 to 10 mA and 25 mA (past full code, so N sits at 60 at slow), 1.4 us. The self-checks of `model/controller_checks.sv` model the law from the decisions alone (N's steps and limits, codes from N, every word against its code, KP and its hold, overrides, holds and blanking, clamp arming, phase clock order, READY) and count into failures. A band over 25 mV, a code spread over one or an override in the steady window from 1.0 to 1.4 us counts into loop_failures, at 1 to 10 mA only |
+| random decisions | the same checks over 4000 cycles of random-walk decisions (`model/decision_walk.sv`, seed 7), which must reach at least 20 full overrides, 20 zero ones and 20 held-off crossings, and which stay contradictory while the inputs are shorted |
 | calibration_test | six sets of offsets with the trims reaching the comparators 3 ns late: exact codes, saturation, 11 cycles, ready one cycle after cal, trims moving on falling edges only |
 | park_test | EN dropped at eight points of the rotation: ready and cal cleared within 0.5 ns, every phase latches 0 at its turn, no word change within 0.5 ns of its phase's rising edge, no series state cut short, reset state; a 7 ns EN dip parks without a reset and without a new calibration |
-| override_test | 4000 cycles of random decisions against a reference of codes, words, overrides, blanking and clamp enables, and no action on decisions from shorted inputs |
 | reset_test | power-up from X with EN high and the clock stopped: EN low clears cal, ready and the clamp enables with no clock; every output known after eight cycles with EN low and after it, then calibration and ready |
 
 The calibration and park tests still drive the charge-balance plant of `tests/controller/dcm_plant.sv`,
-whose output node plays no part in what they check. The landed law fails the loop checks at 28
-of the 30 loads and corners, because its four codes drift apart (the model's sweep in
-`doc/model_records.txt`), and the project's own row model_loop stands in `signoff/pending`.
+whose output node plays no part in what they check.
 
 ## 10. Synthesis and timing
 
 `make -f rtl/rtl.mk synth` maps the design with yosys (read_slang) to sky130_fd_sc_hd at
-tt_025C_1v80, keeping out the isolation, probe and delay cells, and names each flop after its
-output so that the SDC can reach the code registers. The netlist has 416 cells, 6 of them kit
-buffers placed by hand: on the blank flags for the words, on the holds and the decision for the
-code registers, and on ready for the blanking clear.
+tt_025C_1v80, keeping out the isolation, probe and delay cells, the weakest (_0) cells and the
+single-drive flops, and names each flop after its output. The ABC script adds buffering and gate
+sizing against a 4 ns target, because the default mapping left fanouts of 20 to 46 on N and its
+flags. The netlist has 675 cells, among them the hand-placed multiplexers, buffers and gates of
+the late decision paths.
 
 The SDC takes the comparators' measured decision delay and slew as the input delay and credits
-each word with the measured earliest close of its phase latch behind `dcm_clock_delay`. A
-phase's own code to its word is a four-cycle path (it is read three and a half cycles after it is
-written), and the reset history a two-cycle one (it holds for at least four cycles). The slack of
-the unplaced netlist with a 5% derate (`rtl/dcm_controller_sta.tcl`) is given below.
+each word with the measured earliest close of its phase latch behind `dcm_clock_delay`. The reset
+history is a two-cycle path (it holds for at least four cycles). The slack of the unplaced
+netlist with a 5% derate (`rtl/dcm_controller_sta.tcl`) is given below.
 
 | Liberty view | Setup slack | Hold slack |
 |---|---|---|
 | tt_025C_1v80 | +0.95 ns | +0.20 ns |
-| ss_n40C_1v76 | +0.51 ns | +0.38 ns |
+| ss_n40C_1v76 | +0.51 ns | +0.39 ns |
 | ff_100C_1v95 | +1.22 ns | +0.09 ns |
 
 The worst setup path at ss_n40C_1v76 is a decision to a word, through a mux select and an a31o.
+The registered outcomes of the next phase keep at least 0.55 ns, and the two loop clock gates
+0.5 ns.
