@@ -203,9 +203,8 @@ added D1 to D3. The table below gives each finding in the same form as above.
 
 The drawn design was traced cycle by cycle from its CI runs and from four trial laws run on its
 regulate bench, which added E1 to E5. A reading of the revised plan by charge-balance arithmetic
-added F1 to F4. The table below gives each finding in the same form as above. E4, E5 and F4 are
-covered here, and the others by the loop of the next revision, for which the model and its
-records are built.
+added F1 to F4. The table below gives each finding in the same form as above. The loop law
+that covers E1 to E3, F1 and F3 was chosen on the model (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -221,32 +220,38 @@ records are built.
        lossless oscillator. At fast the sum of the codes ramped from 13 to 22 and back with a
        90 ns period and the band at 10 mA was 57.0 mV with two override cycles.
      - serious
-     - Open. One total code with a proportional step that the total does not keep, sized on the
-       model. The trial law of the finding is ``model/trial_law.patch``, applied to a copy of the
-       controller by the model's runner.
+     - One total code N shared over the phases, phase p taking the integer part of (N + p) / 4,
+       so the codes stay within one step by construction. N moves one unit a cycle on the target
+       decision, and the turning phase's word adds KP = 1 unit that N does not keep, applied to
+       its own code. The trial law of the finding stays as ``model/trial_law.patch`` on the window
+       law kept in ``model/agreement/window_law/``.
      - Rows ripple_10ma, loop_stability, code_spread_regulate, code_spread_5ma, band_5ma and
-       settled_before_10ma, ``make long-runs``, and the model's loop row model_loop.
+       settled_before_10ma, ``make long-runs``, the project's row model_loop and the model's
+       sweep (``doc/model_records.txt``, ``doc/model_law.txt``).
    * - E2
      - Each packet lands after the sample that should see it: VOUT is lowest 2.6, 3.3 and 4.4 ns
        after the controller's rising edge at fast, tt and slow, while the comparators sample at
        2.5 ns.
      - serious
-     - Open. The model takes the instants from block runs (series on 2.72, 3.32 and 4.36 ns
-       after the phase clock, sampling 0.48 to 0.66 ns after the falling edge), and its folded
-       packets put the minimum within 0.1 ns of the transistors' at every corner.
-     - The model's block runs and its agreement runs; the next revision's placement of the
-       instants.
+     - The instants are measured at every corner by the model bench's block runs (series on
+       2.72, 3.32 and 4.36 ns after the phase clock, sampling 0.48 to 0.66 ns after the falling
+       edge), and the law is sized against them. They are not moved, because a later sample
+       would cost word-path slack that the slow corner does not have (0.51 ns against the 0.5 ns
+       row), and at fast the model shows a sample 1 ns later to be worth a 1 ns shorter switching
+       delay, which the law's margin already covers. The series switch-on after the sample of
+       the same cycle is bounded at each corner by the window over which the law was accepted.
+     - Own rows series_after_sample_tt, _slow and _fast (model bench), and
+       controller_setup_slack.
    * - E3
      - One threshold crossing commits more charge than the window: at READY at fast two phases
        were forced to 15 with the source clamp and VOUT rose to 787 mV.
      - serious
-     - Open. The model's spread holds the peak (34.7 to 89.6 mV over its start states and delays
-       at fast, transistors 87 mV). The bench's load capacitor was 0.2 nF and not the
-       specification's 2 nF (``doc/failures.rst`` 2.8), so the output held about 2.2 nF where the
-       budget counted 4 nF. With 2 nF the 10 mA band is 24.9, 30.7 and 28.3 mV at tt, slow and
-       fast, and loop_stability misses at slow with one override cycle.
-     - Rows undershoot, overshoot, loop_stability and startup, and the READY peak of the model's
-       spread record.
+     - One forced phase a crossing, with the same side held off for three cycles until its
+       packet has been sampled, and KP and the clamp held back meanwhile. An override also moves
+       N two more units towards the load. The clamp of a side is armed only once a forced packet
+       of the crossing has been seen and the output is still outside.
+     - Rows undershoot, overshoot, loop_stability and startup, the project's row ready_peak
+       (at most 25 mV in the 100 ns after READY), and the READY peak of the model's spread.
    * - E4
      - No model predicted the transistors' loop: the charge-balance plant gave 13.2 mV and a code
        spread of 15 at fast and 10 mA where the transistors gave 57.0 mV.
@@ -275,8 +280,11 @@ records are built.
      - At fast and 1 mA a forced phase, a clamp cycle and three phases in flight carry VOUT from
        660 to about 726 mV.
      - serious
-     - Open, for the next revision's override budget.
-     - The READY peak row of the next revision and the model's margin sweep.
+     - The crossing's budget counts the forced phase, the clamp and the words in flight: the
+       clamp and KP are held back for the three cycles in which the forced packet lands, and the
+       phases that turn meanwhile take their codes only.
+     - The project's row ready_peak and loop_stability at every corner, and the model's sweep
+       and READY spread.
    * - F2
      - A 25 mV bound cannot hold through a 9 mA load step with 10 ns edges.
      - serious
@@ -286,9 +294,9 @@ records are built.
    * - F3
      - A proportional step added to the total before it is shared gives full gain or none.
      - serious
-     - Open, for the next revision's law.
-     - The controller's bench around the model, whose self-checks compare every word with its
-       code.
+     - KP acts on the turning phase's own code, so every turn carries exactly KP units.
+     - The controller's bench around the model, whose self-checks compute every word from the
+       decisions and N.
    * - F4
      - A closed loop with two states cannot validate the model.
      - serious

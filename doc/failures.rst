@@ -461,3 +461,47 @@ run), its cause and its fix.
    capacitance of 6.3 (14.0 mV), and the fit to charge and decay with that capacitance
    (14.2 mV). The gap is 16% of the transistor figure, and the loop design that uses the model
    must widen its margins at slow by it.
+
+7. Loop Law
+-----------
+
+7.1 The total's arithmetic on the word path
+   The first cut of the shared total code formed the turning phase's word from N after its
+   step, in the half cycle between the falling edge and the close of the phase latch. OpenSTA
+   gave -1.58 ns of setup slack at ss_n40C_1v76, and -5.5 ns once the outcomes were registered
+   with the arithmetic behind the decisions. Fix: at each falling edge the controller registers
+   both outcomes of the live decision for the phase that turns next, from N's registers over a
+   whole cycle, and the decisions only pick one of the four outcomes of the edge (step up, step
+   down, full, zero) in a last four-way multiplexer. N's limit flags are registered with N for
+   the same reason.
+
+7.2 The phase index on the outcome path
+   The index of the phase that turns next came from the phase clocks, which change at the rising
+   edge, half a cycle before the outcome registers (-3.7 ns). A registered index fixed the timing
+   but turned the shared arithmetic at every edge, at rest too (7.4). Fix: each phase has its own
+   arithmetic, with its index as a constant.
+
+7.3 Fanouts of 20 to 46 left by synthesis
+   With the default ABC mapping the slack of the loop's paths at ss_n40C_1v76 moved between
+   -0.19 and +0.55 ns from one edit to the next, on flops driving 20 to 46 pins through the
+   weakest cells. Fix: the ABC script buffers and sizes against a 4 ns target, the weakest (_0)
+   cells and single-drive flops are kept out, N has a second copy for the phases' arithmetic, the
+   hold of KP is a flop of its own, and the override detect and the late OR of READY are placed
+   by hand. Every path then keeps 0.5 ns, and the decision-to-word path is the worst at 0.51 ns.
+
+7.4 Controller power
+   With one shared arithmetic on a registered index and all loop state on one gated clock, the
+   controller's OpenSTA figure was 0.95 mW at 5 mA in the steady bench, and 0.48 mW at no load
+   in the plant test against 0.16 mW for the window law, which would have put the no-load row
+   over 1 mW. Fix: N and its flags run on a clock of their own, the override state on a second
+   one that runs only while a threshold decision or a hold lasts, each phase has its own
+   arithmetic, and a phase reloads its outcomes only within four cycles of a change or while the
+   decision asks for a step up or an override. The plant test gives 0.18 mW at no load and
+   0.80 mW at 10 mA, against 0.30 mW for the window law, because N, its flags and one phase's
+   outcomes move at every edge under load.
+
+7.5 Unknown words in the model
+   The controller's self-checks flagged words of X at the first turns after READY. A function
+   that read module signals other than its arguments sat in a continuous assignment, and Icarus
+   did not evaluate it again when those signals changed. Fix: every function takes what it reads
+   as arguments.
