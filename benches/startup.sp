@@ -20,10 +20,10 @@ rload      vout 0 70
 * ------------------------------------------------------------------------------
 
 * The settling figure needs one 100 ns median window after the settling point,
-* so the run shows settling up to 405 ns after EN. With the 2 nF bench
-* capacitor the 600 ns runs settled at 215, 360 and 200 ns (tt, slow, fast),
-* and every window of a shorter run is one of theirs, so 550 ns repeats them.
-.tran 100p 550n
+* so the run shows settling up to 355 ns after EN. With the shared total code
+* the 550 ns runs settled at 335, 275 and 310 ns (tt, slow, fast), and the
+* same data cut at 500 ns gives every figure unchanged.
+.tran 100p 500n
 .save v(vout) v(vin) v(en) v(ready)
 +     @m.xdut.xcore.xclamp.xmps.msky130_fd_pr__pfet_01v8[id]
 +     @m.xdut.xcore.xclamp.xmns.msky130_fd_pr__nfet_01v8[id]

@@ -259,11 +259,12 @@ that covers E1 to E3, F1 and F3 was chosen on the model (section 4).
      - The real-number model of ``model/``, with its parameters from block runs of the
        extracted phase and the schematic blocks at each corner (``model`` bench), replaces the
        plant in the controller's bench. With the 2 nF bench capacitor its 10 mA band on the
-       regulate profile is 19.3, 32.1 and 32.8 mV at tt, slow and fast against the transistors'
-       24.9, 30.7 and 28.3 mV, within the goals' 25%. Its loop checks (band over 25 mV, code
-       spread over one, an override in a steady window) fail the landed law at 28 of 30 loads
-       and corners, a listed miss. Two gaps of the agreement are listed in ``doc/failures.rst``
-       6.2 and 6.4.
+       regulate profile was 19.3, 32.1 and 32.8 mV at tt, slow and fast against the window law's
+       24.9, 30.7 and 28.3 mV on transistors, and it is 18.0, 13.5 and 16.1 mV against the present
+       law's 15.2, 12.0 and 16.3 mV, each within the goals' 25%. Its loop checks (band over
+       25 mV, code spread over one, an override in a steady window) failed the window law at 28
+       of 30 loads and corners and pass the present law at all 30. Two gaps of the agreement
+       are listed in ``doc/failures.rst`` 6.2 and 6.4.
      - The held and forced agreement runs, the closed-loop spread record, the model goals and
        the project's own row model_loop.
    * - E5
@@ -305,3 +306,133 @@ that covers E1 to E3, F1 and F3 was chosen on the model (section 4).
        transistor figures of the landed and trial laws are placed in the model's spread over two
        start voltages and the switching delay moved by 1 ns either way.
      - ``make model-agreement`` and ``doc/model_agreement.txt``.
+
+4. Loop Law Chosen on the Model
+-------------------------------
+
+The law that covers E1 to E3, F1 and F3 was chosen on the real-number model with each corner's
+parameters from block runs of the drawn phase (``model/params``). A law was accepted only where
+every load from 1 to 10 mA held its band from two start states (0.70 and 0.66 V), with the
+switching delay moved by 1 ns either way and the unit charge by 15% either way, with no override
+in a steady window and a code spread of at most one. The agreement gaps of ``doc/failures.rst``
+widen the margins: the band limit at tt is 19.8 mV in place of 25 mV (6.2), and the delay moves
+by 1.16 ns at slow (6.4).
+
+The constants were varied one at a time on copies of the controller (``make model-law``,
+``doc/model_law.txt``). The table below gives the cases of the loop checks that fail at 1, 5 and
+10 mA over the margins (54 a corner) and the worst READY peak of the regulate profile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - KP, hold, override step
+     - failing tt
+     - failing slow
+     - failing fast
+     - READY peak, fast
+   * - 0, 3, 2
+     - 45
+     - 32
+     - 37
+     - 35.4 mV
+   * - **1, 3, 2 (landed)**
+     - **0**
+     - **0**
+     - **1**
+     - **31.5 mV**
+   * - 2, 3, 2
+     - 8
+     - 0
+     - 5
+     - 22.6 mV
+   * - 3, 3, 2
+     - 29
+     - 0
+     - 14
+     - 31.1 mV
+   * - 1, 1, 2
+     - 0
+     - 0
+     - 1
+     - 35.7 mV
+   * - 1, 2, 2
+     - 0
+     - 0
+     - 2
+     - 34.5 mV
+   * - 1, 3, 0
+     - 1
+     - 0
+     - 0
+     - 31.3 mV
+   * - 1, 3, 4
+     - 1
+     - 0
+     - 2
+     - 34.3 mV
+
+With no proportional step the loop is E1's oscillator (bands of 53 to 61 mV). One unit a turn
+damps it, and more units add to the limit cycle that E2's two samples of delay leave. Without an
+override step the 10 mA band of the regulate profile at slow grows to 24 to 33 mV, where
+overrides carry part of the load as in E3. The forced hold of three cycles lowers the READY peak
+at fast.
+
+Over the whole acceptance sweep (``make model-records``, ``doc/model_records.txt``, 180 cases a
+corner) the landed law keeps every code spread at one and fires no override in a steady window.
+Eleven cases exceed their band limit: seven at tt (19.9 to 20.8 mV) and four at fast (25.5 to
+30.7 mV), each with the delay moved 1 ns later or the charge 15% larger. They are a listed miss
+(``doc/failures.rst`` 7.6). The eight periodic load steps stay within 29 to 57 mV of target.
+
+The law was then run on transistors with the extracted phase (CI run of c58c347). The table
+below gives its loop rows at each corner, with the model's figure for the same profile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+     - Limit
+   * - ripple_10ma, transistors (model)
+     - 12.0 (13.5) mV
+     - 15.2 (18.0) mV
+     - 16.3 (16.1) mV
+     - 40 mV, stretch 20 mV
+   * - code spread, regulate and 5 mA windows
+     - 1
+     - 1
+     - 1
+     - 1
+   * - override cycles in the steady windows
+     - 0
+     - 0
+     - 0
+     - 0
+   * - settled_before_1ma, settled_before_10ma
+     - 37, 15 ns
+     - 117, 65 ns
+     - 67, 85 ns
+     - at least 0
+   * - ready_peak
+     - 11.5 mV
+     - 5.1 mV
+     - 16.1 mV
+     - 25 mV
+   * - undershoot, overshoot
+     - 38.7, 46.5 mV
+     - 40.1, 40.2 mV
+     - 34.1, 42.5 mV
+     - 80, 90 mV
+   * - band_5ma
+     - 14.6 mV
+     - 31.1 mV
+     - 28.2 mV
+     - 40 mV
+
+``make long-runs`` (``doc/long_runs.txt``) repeats the steady bench for 1.5 us at 5 and 10 mA at
+every corner: every settled 200 ns window from 300 ns on holds a band of 8.5 to 26.5 mV with a
+code spread of one. The model's 10 mA band is within 19% of the transistors' at every corner,
+which meets the model goals again on the new law.

@@ -505,3 +505,37 @@ run), its cause and its fix.
    that read module signals other than its arguments sat in a continuous assignment, and Icarus
    did not evaluate it again when those signals changed. Fix: every function takes what it reads
    as arguments.
+
+7.6 The law's margin cases over the band on the model
+   Over the acceptance sweep of ``make model-records`` (1 to 10 mA, two start states, the
+   switching delay moved by 1 ns either way, 1.16 ns at slow, and the unit charge by 15% either
+   way) the landed law keeps every code spread at one and fires no override in a steady window,
+   but 11 of the 540 cases exceed their band limit: 7 at tt (19.9 to 20.8 mV against the 19.8 mV
+   that the 26% gap of 6.2 leaves of 25 mV) and 4 at fast (25.5 to 30.7 mV), each with the
+   delay moved 1 ns later or the charge 15% larger, at 3 to 7 mA. Tried, in ``doc/model_law.txt``:
+   KP of 0, 2 and 3 (more cases fail at tt and fast, KP of 0 by far), a forced hold of 1 or 2
+   cycles (one or two cases at fast), and an override step of 0 or 4 (no failing case at fast
+   with 0, but a 10 mA band of 24 to 33 mV at slow on the regulate profile, where overrides carry
+   part of the load as in E3). A later sample equals an earlier switching on the model, and the
+   slow corner's word path has no slack to give for it (E2). On transistors the law gives 9.6 to
+   24.5 mV in every settled window of the long runs at 10 mA (``doc/long_runs.txt``). These cases
+   stay a listed miss.
+
+7.7 READY peak from the lower start state on the model
+   From a start of 0.66 V the model's highest output in the 100 ns after READY reaches 27.6,
+   25.5 and 31.5 mV at tt, slow and fast, over the 25 mV of the row ready_peak, because the
+   calibration leaves VOUT about 40 mV under target and the one forced phase and N's ramp meet
+   the delay. From the bench's start of 0.70 V it is 4.5 to 16.2 mV. A forced hold of 3 cycles
+   in place of 1 or 2 lowered the worst peak at fast from 35.7 and 34.5 mV to 31.5 mV, and an
+   override step of 2 in place of 4 from 34.3 mV (``doc/model_law.txt``). The row is met on
+   transistors, and the lower start state stays a listed margin case.
+
+7.8 CI's spice work over its budget again
+   The CI run of c58c347 summed 209 core-minutes of ngspice against 200 and took 37 minutes on
+   eight cores. Its time points a microsecond were those of the CI run of 6d3f5e4 in every
+   whole-circuit bench (167 core-minutes then), so each time point cost about a fifth more. A
+   250 ns slice of the regulate deck at tt with the window law and with the present law, run side
+   by side, cost 27.2 and 28.3 ms a time point, so the larger controller is not the cause, and
+   the same benches had already moved by 15% between two CI runs (2.10). Fix: the start-up bench
+   ends at 0.5 us, where every figure of that run's data is unchanged (the latest settle, 335 ns
+   at tt, is still shown with its 100 ns window), about 4 core-minutes less.

@@ -8,12 +8,13 @@ This is a fully integrated 2:1 series-parallel switched-capacitor regulator on t
 process. It converts a 1.71 to 1.89 V supply to 0.7 V at 1 to 10 mA for the digital rail of a
 radio chip. Regulation is by dithered capacitance modulation. Four phases, staggered by 5 ns,
 switch at 50 MHz, and each phase holds four binary-weighted cells of MIM flying capacitance.
-Every phase keeps its own 4-bit code, which steps by one at its turn on the decision of the
-target comparator, so charge reaches the output in small packets of one capacitor unit. Two
-window comparators override the code to full scale or zero outside 0.675 to 0.725 V and fire a
-push-pull shunt clamp. At enable, the controller trims the offset of each comparator by a 5-bit
-binary search. One phase is drawn in Magic, and its extracted netlist stands in all four phases
-of every whole-circuit bench.
+The four phases share one total code, which moves by one capacitor unit a cycle on the
+decision of the target comparator and is spread evenly over them, and the phase that turns adds
+one more unit in the direction of the decision that the total does not keep. Two window
+comparators force one phase to full scale or zero a crossing outside 0.675 to 0.725 V, move the
+total towards the load, and arm a push-pull shunt clamp. At enable, the controller trims the
+offset of each comparator by a 5-bit binary search. One phase is drawn in Magic, and its
+extracted netlist stands in all four phases of every whole-circuit bench.
 
 ## 1. Block Diagram
 
@@ -39,62 +40,65 @@ block is its schematic with junction areas and estimated wire loads. The limits 
 specification's, and the project's own rows are marked. Rows that are not met are listed in
 `signoff/pending`.
 
-All figures come from the CI run of commit 6d3f5e4 (`bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-21, 28 minutes, exit 0), in which `signoff run signoff/regulator.toml` ended SIGNOFF
-OPEN with every failing row on the pending list, and the model goals and both planted faults
-passed. The CI run of e7afe7e gave the same figures for every row. The bench's load capacitor is the specification's 2 nF from
-this run on. Up to the CI run of 321ecad it was 0.2 nF (`doc/failures.rst`, 2.8), which is why
-ripple_10ma at fast moved from 57.0 to 28.3 mV, and settled_before_1ma, met on the smaller
-capacitor, now misses. The controller runs as RTL in d_cosim. The offset rows give the range of
-10 fixed-seed mismatch samples at each corner.
+All figures come from the CI run of commit c58c347 (`bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-21, 37 minutes, exit 0), in which `signoff run signoff/regulator.toml` ended SIGNOFF
+OPEN with every failing row on the pending list (the five rows of the controller's stock flow),
+and the model goals and the three planted faults passed. The phase is extracted, and every other
+block is a schematic. Rows marked "model" come from the real-number model, and the controller
+runs as RTL in d_cosim. The offset rows give the range of 10 fixed-seed mismatch samples at each
+corner.
 
 | Row | Limit | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
-| median_1ma | -10 to 10 | 7.07 | 3.79 | 3.73 | mV |
-| median_10ma | -10 to 10 | -3.15 | 5.23 | -3.26 | mV |
-| ripple_10ma | at most 40 | 30.7 | 24.9 | 28.3 | mV |
-| efficiency_10ma | at least 50 | 55.5 | 59.4 | 56.3 | % |
-| undershoot | at most 80 | 31.3 | 30.9 | 27.2 | mV |
-| overshoot | at most 90 | 30.1 | 27.0 | 33.1 | mV |
-| loop_stability (missed at slow) | 0 | 1 | 0 | 0 | cycles |
-| ripple_10ma_stretch | at most 20 (tt) | | 24.9 | | mV |
-| efficiency_10ma_stretch | at least 60 (tt) | | 59.4 | | % |
-| function (5 mA) | -10 to 10 | -0.33 | -4.71 | 4.67 | mV |
-| noload_power | at most 1.0 (tt) | | 0.947 | | mW |
-| startup | at most 1000 | 360 | 215 | 200 | ns |
+| median_1ma | -10 to 10 | -0.09 | 1.65 | 2.34 | mV |
+| median_10ma | -10 to 10 | 0.51 | 0.97 | 1.01 | mV |
+| ripple_10ma | at most 40 | 12.0 | 15.2 | 16.3 | mV |
+| efficiency_10ma | at least 50 | 57.7 | 57.0 | 53.0 | % |
+| undershoot | at most 80 | 38.7 | 40.1 | 34.1 | mV |
+| overshoot | at most 90 | 46.5 | 40.2 | 42.5 | mV |
+| loop_stability | 0 | 0 | 0 | 0 | cycles |
+| ripple_10ma_stretch | at most 20 (tt) | | 15.2 (met) | | mV |
+| efficiency_10ma_stretch | at least 60 (tt) | | 57.0 (missed) | | % |
+| function (5 mA) | -10 to 10 | 0.62 | -1.73 | -2.24 | mV |
+| noload_power | at most 1.0 (tt) | | 0.964 | | mW |
+| startup | at most 1000 | 275 | 335 | 310 | ns |
 | bias_startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | |
-| offset_target, lower, upper | -2 to 2 | -0.79 to 1.18 over the three comparators and corners | | | mV |
-| model ripple at 10 mA (model goals) | within 25% of ripple_10ma | 32.1 (+4.6%) | 19.3 (-22.3%) | 32.8 (+16.2%) | mV |
+| offset_target, lower, upper | -2 to 2 | -0.81 to 1.18 over the three comparators and corners | | | mV |
+| model ripple at 10 mA (model goals, model) | within 25% of ripple_10ma | 13.5 (+12.2%) | 18.0 (+18.4%) | 16.1 (-1.3%) | mV |
 | logic_bench, logic_reset | 0 | | 0, 0 | | |
 | phase_efficiency (dcm_phase) | at least 50 | 66.1 | 67.4 | 66.2 | % |
-| model_loop (own, pending) | 0 | 28 of the 30 loads and corners | | | |
-| model_trim_step (own) | 1.0 to 1.5 | 1.05 | 1.20 | 1.45 | mV |
-| clamp_before_ready (own) | at most 0.1 | 0.065 | 0.017 | 0.039 | pC |
-| clamp_sink_after_ready (own) | at most 0.1 | 0.00000000002 | 0.000000012 | 0.0000004 | pC |
-| band_1ma (own) | at most 40 | 25.5 | 20.1 | 19.2 | mV |
-| band_5ma (own) | at most 40 | 36.5 | 35.0 | 32.5 | mV |
-| code_spread_regulate (own, pending) | at most 1 | 5 | 3 | 4 | steps |
-| code_spread_5ma (own, pending) | at most 1 | 4 | 3 | 3 | steps |
-| settled_before_1ma (own, pending) | at least 0 | -78 | -33 | -28 | ns |
-| settled_before_10ma (own, pending) | at least 0 | -10 | -50 | -115 | ns |
+| ready_peak (own) | at most 25 | 11.5 | 5.1 | 16.1 | mV |
+| code_spread_regulate (own) | at most 1 | 1 | 1 | 1 | steps |
+| code_spread_5ma (own) | at most 1 | 1 | 1 | 1 | steps |
+| settled_before_1ma (own) | at least 0 | 37 | 117 | 67 | ns |
+| settled_before_10ma (own) | at least 0 | 15 | 65 | 85 | ns |
+| band_1ma (own) | at most 40 | 6.6 | 9.4 | 8.7 | mV |
+| band_5ma (own) | at most 40 | 14.6 | 31.1 | 28.2 | mV |
+| model_loop (own, model) | 0 | 0 of the 30 loads and corners | | | |
+| series_after_sample (own, model bench's block runs) | the law's accepted window | 1.20 | 0.29 | -0.27 | ns |
+| model_trim_step (own, model bench's block runs) | 1.0 to 1.5 | 1.05 | 1.20 | 1.45 | mV |
+| clamp_before_ready (own) | at most 0.1 | 0.00000000002 | 0.0000016 | 0.0024 | pC |
+| clamp_sink_after_ready (own) | at most 0.1 | 0.00000000001 | 0.000000008 | 0.0000003 | pC |
 | latch_close_earliest, latest (own) | 1.33 to 2.2 | 2.06 | 1.61 | 1.35 | ns |
-| controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.51, 0.38 | | ns |
+| controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.51, 0.39 | | ns |
 | clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.7 | 7.8, 7.6 | 6.7, 6.7 | mA |
 | clamp at 1.71/1.89 V and -40/85 C (own) | 6 to 10 | 6.18 to 9.81 mA source, 6.27 to 9.43 mA sink over the three corners | | | mA |
 
 The offsets before calibration are reported only. Their mean and sd at each corner are kept in
 `model/offset_statistics.txt` (at fast the lower comparator's mean is -3.9 mV and its sd 6.2 mV).
 The controller's share of the input power is OpenSTA's estimate from the run's own activity,
-because the controller is RTL and its supply current is not simulated.
+because the controller is RTL and its supply current is not simulated. It is 0.69, 0.75 and
+0.98 mW at 10 mA (slow, tt, fast) and 0.18 mW at no load.
 
-The loop still integrates every decision, so its four codes drift 3 to 5 steps apart, it
-recovers too slowly after READY and after the 1 to 10 mA step, and at slow one override cycle
-fell in the 10 mA window (findings E1 to E3 of `doc/design_review.rst`). These rows stand in
-`signoff/pending` for the next loop law, which is to be designed on the model below.
+The four phases share one total code, with a proportional step of one unit at every turn and
+one forced phase a threshold crossing (`rtl/README.md`). The law was chosen on the model and
+holds every loop row at every corner. The stretch row of efficiency misses by 3 points at tt. It
+missed by 0.6 points with the window law, and the controller's estimate at 10 mA has since risen
+from 0.36 to 0.75 mW (`doc/failures.rst`, 7.4).
 
 The regulate bench plot below (`scripts/plot_regulate.py`) comes from the same CI run: 1 mA, a
 step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the target and the
-window thresholds. The 100 ns swing of E1 is plain at 10 mA. The drawn phase is shown after it.
+window thresholds. The drawn phase is shown after it.
 
 ![regulate bench](doc/regulate.png)
 
@@ -120,20 +124,30 @@ per code) and folded packet, from `doc/model_agreement.txt` (`make model-agreeme
 | codes held | 5.4% | 1.3% | 2.7% |
 | forced decisions | 26.0% (band), 10.8% (packet) | 3.2% | 3.7% |
 
-The closed-loop transistor figures of the landed law and of the trial law of E1, taken on the
-0.2 nF bench capacitor, were then placed in the model's spread over two start voltages and a
-switching delay moved by 1 ns either way. Five of the six 10 mA bands lie inside it, and so does
-the 87 mV peak after READY at fast. The landed law's 11.8 mV at slow lies under the model's 14.0
-to 33.1 mV. The two gaps are written in `doc/failures.rst` (6.2 and 6.4), and a loop designed on
-the model must widen its margins by them.
+The closed-loop transistor figures of the window law of the drawn phase (kept in
+`model/agreement/window_law/`) and of the trial law of E1, taken on the 0.2 nF bench capacitor,
+were then placed in the model's spread over two start voltages and a switching delay moved by
+1 ns either way. Five of the six 10 mA bands lie inside it, and so does the 87 mV peak after
+READY at fast. The window law's 11.8 mV at slow lies under the model's 14.0 to 33.1 mV. The two gaps are written in `doc/failures.rst` (6.2 and 6.4), and a loop designed on
+the model must widen its margins by them. `doc/model_agreement.txt` was made while the window law
+was the controller's. Its forced runs now go through the present law and are not remade here, so
+the record stands for the window law.
 
-`make model-records` writes `doc/model_records.txt`: the band at 1 to 10 mA at each corner from
-two start states and three switching delays, eight periodic 1 to 10 mA load steps, and the trim
-search over 1,000 fixed-seed draws of the pre-calibration trip points. The landed law fails the
-loop checks (band over 25 mV, code spread over one, an override in a steady window) at 171 of
-its 180 sweep cases. The load steps stay within 25 to 38 mV of target. Of the 1,000 draws at
-each corner, 0 to 3 saturate a comparator's trim, and no calibrated trip point lies beyond
-2 mV.
+The loop law was then chosen on the model (`doc/design_review.rst`, section 4): its constants
+were varied one at a time (`make model-law`, `doc/model_law.txt`), and a law was accepted only
+where every load from 1 to 10 mA at every corner held its band from two start states, with the
+switching delay moved by 1 ns either way and the unit charge by 15%, with no override in a
+steady window and a code spread of at most one. The gaps above tighten the band limit at tt to
+19.8 mV and widen the delay at slow to 1.16 ns.
+
+`make model-records` writes `doc/model_records.txt`: that acceptance sweep at each corner, eight
+periodic 1 to 10 mA load steps, the regulate profile over the start states and delays, and the
+trim search over 1,000 fixed-seed draws of the pre-calibration trip points. Over the sweep the
+landed law keeps every code spread at one and fires no override in a steady window. Eleven of
+its 540 cases, each with the delay 1 ns later or the charge 15% larger, exceed their band limit
+(19.9 to 20.8 mV at tt, 25.5 to 30.7 mV at fast), a listed miss (`doc/failures.rst`, 7.6). The
+load steps stay within 29 to 57 mV of target. Of the 1,000 draws at each corner, 0 to 3
+saturate a comparator's trim, and no calibrated trip point lies beyond 2 mV.
 
 ## 4. Departures From the Plan
 
@@ -145,13 +159,13 @@ are given in `doc/failures.rst`.
   about 62 uW more a comparator at tt (`benches/blocks/strongarm_speed.sp`). Each comparator is a
   PMOS input pair on a static 50 uA tail, an NMOS-input dynamic latch, an SR latch and an output
   buffer.
-- The phase codes are independent and drift apart, as in the first cut. Codes held within one
-  step of each other were built and tried, and not kept (`doc/failures.rst`, 4.7 to 4.9 and 4.13).
-- No code steps up for four cycles after a zero override, and none steps down for eight cycles
-  after a full-scale one (`doc/failures.rst`, 4.16).
 - A phase whose four cells are all disabled stops its core clock and rests in its parallel state,
-  and the controller keeps the clock of a code at a rail off while its decision pushes it
-  further. Both were added for the no-load power of the drawn phase (`doc/failures.rst`, 5.7).
+  and the controller's loop clocks stop while the total code cannot move. Both serve the no-load
+  power (`doc/failures.rst`, 5.7 and 7.4).
+- The comparators' sampling instant and the phases' switching instants stay where the drawn
+  phase put them, because the decision-to-word path has no slack to give at slow. The loop law
+  is sized against them, and own rows hold them inside the window over which it was accepted
+  (`doc/design_review.rst`, E2).
 - Each phase clock passes `dcm_clock_delay`, so that the word latch closes 1.35 to 2.06 ns after
   the controller's phase clock and the decision-to-word path closes at the slow Liberty.
 - The calibration reads each trial bit on a falling edge, a whole cycle after the trims moved, and
@@ -167,34 +181,33 @@ The block budgets below are not met. None of them is a row of the specification.
 | comparators, no load, tt | 0.2 mW for three, 0.08 mW for their trims | 0.49 mW for three with trims (block bench, schematic) |
 | trim range at fast | 4 sigma | -23.2 to +21.8 mV about code 16 (step 1.45 mV), against -28.0 to +20.2 mV for the lower comparator's mean +- 4 sd (`model/offset_statistics.txt`) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
-| controller at 10 mA, tt | 0.35 mW | 0.36 mW (OpenSTA, regulate run) |
+| controller at 10 mA, tt | 0.35 mW | 0.75 mW (OpenSTA, regulate run of c58c347) |
 
 ## 5. Run Cost
 
 The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
 capacitors in each extracted phase. The figures below are ngspice's own counts ("Total analysis
-time") from the CI run of 6d3f5e4, one thread a run, with up to eight runs sharing the machine's
-eight cores. That run took 28 minutes of wall time for the whole of `.ci/run`.
+time") from the CI run of c58c347, one thread a run, with up to eight runs sharing the machine's
+eight cores. That run took 37 minutes of wall time for the whole of `.ci/run`.
 
 | Bench | Simulated | Runs | Time points a us | CPU (s) |
 |---|---|---|---|---|
-| regulate | 0.90 us | slow, tt, fast | 53,100 to 57,400 | 1197 / 1162 / 1048 |
-| startup | 0.55 us | slow, tt, fast | 55,800 to 60,500 | 799 / 682 / 703 |
-| steady, 5 mA | 0.45 us | slow, tt, fast | 52,100 to 55,700 | 558 / 563 / 541 |
-| steady, no load | 0.45 us | tt | 37,000 | 396 |
-| offset | 0.415 us | 30 samples | about 45,000 | 1372 in all |
-| model (block runs) | 6 short runs a corner | slow, tt, fast | | 530 in all |
-| faults (model bench and bias bench again) | | slow, tt, fast | | 414 in all |
-| bias, clamp, clock_delay, dcm_phase | | 36 short runs | | 67 in all |
+| regulate | 0.90 us | slow, tt, fast | 51,500 to 56,700 | 1499 / 1418 / 1400 |
+| startup | 0.55 us | slow, tt, fast | 56,500 to 59,800 | 983 / 935 / 921 |
+| steady, 5 mA | 0.45 us | slow, tt, fast | 52,300 to 56,400 | 747 / 705 / 691 |
+| steady, no load | 0.45 us | tt | 37,000 | 504 |
+| offset | 0.415 us | 30 samples | about 45,000 | 1756 in all |
+| model (block runs) | 6 short runs a corner | slow, tt, fast | | 487 in all |
+| faults (model bench and bias bench again) | | slow, tt, fast | | 424 in all |
+| bias, clamp, clock_delay, dcm_phase | | 36 short runs | | 66 in all |
 
-The runs sum to 167 core-minutes. The CI run of e7afe7e, with the same time points in every
-run, summed 189 core-minutes without the bias and clamp benches and with its trim fault stopped
-early, so the count moves by about 15% with the machine's load. The CI runs of 137aa5f and
-aa37b31 had summed 226 and 319 core-minutes on the heavier benches. The cuts since then are the
-offset bench at a 40 ps step ending at 415 ns (a third fewer time points, no calibrated offset
-moved by more than 0.04 mV) and the start-up bench at 0.55 us (`doc/failures.rst`, 2.6 and
-2.10). Magic, KLayout, netgen, Yosys, OpenSTA and Icarus add a few core-minutes that are not
-summed.
+The runs sum to 209 core-minutes, over the budget of 200. Their time points a microsecond are
+those of the CI run of 6d3f5e4, which summed 167 core-minutes, so each time point cost about a
+fifth more in this run. A 250 ns slice of the regulate deck at tt, run with the window law and
+with the present law side by side, cost 27.2 and 28.3 ms a time point, so the controller does
+not account for it (`doc/failures.rst`, 7.8). The start-up bench now ends at 0.5 us, where every
+figure of this run's data is unchanged, which takes about 4 core-minutes off. Magic, KLayout,
+netgen, Yosys, OpenSTA and Icarus add a few core-minutes that are not summed.
 
 The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
@@ -224,13 +237,9 @@ make check
 ```
 
 The 1.5 us steady runs at 5 and 10 mA at every corner, with the band of every 200 ns window, are
-run by `make long-runs` (six runs of 47 to 54 CPU minutes each, one thread a run), which writes
-`doc/long_runs.txt`. Its record (extracted phase, made at commit 5083dbc on the 0.2 nF bench
-capacitor, before the extracted capacitors were sorted) shows what the steady bench's one window
-does not: at fast and 5 mA four of the six settled windows have bands of 44.3 to 56.8 mV, over
-the 40 mV of band_5ma, and at tt and 10 mA the phase codes drift up to 11 steps apart
-(`doc/failures.rst`, 4.17). It is not rerun on the 2 nF bench capacitor, and it stands in
-`signoff/pending`.
+run by `make long-runs` (six runs of 37 to 40 CPU minutes each, one thread a run), which writes
+`doc/long_runs.txt`. On the present law every settled window from 300 ns on holds a band of 8.5
+to 26.5 mV with a code spread of one, the widest in the first window after settling.
 
 The model's records are made by the targets below, each writing its committed result.
 
@@ -238,7 +247,8 @@ The model's records are made by the targets below, each writing its committed re
 |---|---|---|
 | `make model-params` | the `model` bench at three corners (about 2.5 CPU minutes each) | `model/params/` |
 | `make model-agreement` | six short transistor runs (3 to 9 CPU minutes each) and the model | `doc/model_agreement.txt` |
-| `make model-records` | the load sweep, the load steps and 1,000 calibration draws on the model (a few minutes) | `doc/model_records.txt` |
+| `make model-records` | the acceptance sweep (540 cases), the load steps, the regulate profile's spread and 1,000 calibration draws on the model (about 40 CPU minutes) | `doc/model_records.txt` |
+| `make model-law` | the law's constants varied on copies of the controller (about 80 CPU minutes) | `doc/model_law.txt` |
 | `make offset-statistics` | the offset bench's 30 runs | `model/offset_statistics.txt` |
 
 ## 7. Files
