@@ -372,6 +372,11 @@ The constants were varied one at a time on copies of the controller (``make mode
      - 2
      - 34.3 mV
 
+The record also varies the opposite side's blanking after a crossing (1, 2 or 4 cycles), which
+changed no figure in any run, and gives the worst of eight periodic load steps (44 to 57 mV for
+the landed law). The blanking therefore has no reason in a model run, and it is a listed
+departure (``doc/failures.rst`` 7.9).
+
 With no proportional step the loop is E1's oscillator (bands of 53 to 61 mV). One unit a turn
 damps it, and more units add to the limit cycle that E2's two samples of delay leave. Without an
 override step the 10 mA band of the regulate profile at slow grows to 24 to 33 mV, where

@@ -538,4 +538,18 @@ run), its cause and its fix.
    by side, cost 27.2 and 28.3 ms a time point, so the larger controller is not the cause, and
    the same benches had already moved by 15% between two CI runs (2.10). Fix: the start-up bench
    ends at 0.5 us, where every figure of that run's data is unchanged (the latest settle, 335 ns
-   at tt, is still shown with its 100 ns window), about 4 core-minutes less.
+   at tt, is still shown with its 100 ns window). The CI run of c386d60 then summed 177
+   core-minutes in 32 minutes, with every figure equal to that of c58c347.
+
+7.9 The blanking has no reason in a model run
+   The opposite side's blanking of four cycles after a crossing was varied with the law's other
+   constants (``make model-law``). With 1, 2 or 4 cycles every figure of ``doc/model_law.txt`` is
+   the same at every corner: the loop checks over the margins, the regulate profile's band and
+   READY peak, and the eight periodic load steps. With one forced phase a crossing and its hold,
+   the output does not reach the other threshold while the blanking lasts. Tried: the blanking
+   removed, with a side held off only while the other threshold's decision stands. The
+   controller's self-checks passed with random decisions and at 1 to 10 mA at three corners, and
+   the synthesized slack at ss_n40C_1v76 fell to 0.445 ns, then rose to 0.514 ns with the
+   four-input OR and NOR cells kept out of synthesis. The change was not kept, because neither
+   the law's record nor the transistor runs were repeated on it. The blanking stays, with no
+   reason shown, as a listed departure for the next revision.

@@ -143,19 +143,23 @@ def step_extremes(time, vout, points):
     return result
 
 
-def steps(params, work):
+def step_run(params, work, controller="landed"):
+    """(direction, mV from target) after each of the periodic load changes."""
     points = step_load()
     load_file = Path(work) / "step_load.txt"
     Path(work).mkdir(parents=True, exist_ok=True)
     load_file.write_text("".join(f"{moment:g} {current:g}\n" for moment, current in points))
     tstop = STEP_FIRST + STEP_COUNT * STEP_PERIOD
-    options = model(params, work, "--load-pwl", load_file, "--tstop-ns", tstop,
+    options = model(params, work, "--load-pwl", load_file, "--tstop-ns", tstop, "--controller", controller,
                     "--window", STEP_FIRST, tstop, "--first-rise-ns", FIRST_RISE_NS, "--en-ns", EN_NS)
     wave, _, _, _, _ = run_model.simulate(options)
+    return step_extremes(wave["time_ns"], wave["vout_v"] * 1e3, points)
+
+
+def steps(params, work):
+    moments = [point[0] for point in step_load()[1:-1:2]]
     lines = [f"{'change':>4} {'at ns':>7}  {'direction':<24} {'mV':>6}"]
-    for number, ((direction, value), moment) in enumerate(zip(step_extremes(wave["time_ns"], wave["vout_v"] * 1e3,
-                                                                            points),
-                                                             [points[i][0] for i in range(1, len(points) - 1, 2)])):
+    for number, ((direction, value), moment) in enumerate(zip(step_run(params, work), moments)):
         lines.append(f"{number + 1:4d} {moment:7.0f}  {direction:<24} {value:6.1f}")
     return lines
 
@@ -211,11 +215,13 @@ def spread(params, work, jobs, controllers=("landed", "trial")):
 # ------------------------------------------------------------------------------
 # Law constants
 # ------------------------------------------------------------------------------
-# (KP, FORCE_HOLD, OVERRIDE_STEP) of each variant; the landed law is 1, 3, 2.
-LAW_VARIANTS = ((0, 3, 2), (1, 3, 2), (2, 3, 2), (3, 3, 2),
-                (1, 1, 2), (1, 2, 2), (1, 3, 0), (1, 3, 4))
+# (KP, FORCE_HOLD, OVERRIDE_STEP, BLANK_CYCLES) of each variant; the landed law
+# is 1, 3, 2, 4.
+LAW_VARIANTS = ((0, 3, 2, 4), (1, 3, 2, 4), (2, 3, 2, 4), (3, 3, 2, 4),
+                (1, 1, 2, 4), (1, 2, 2, 4), (1, 3, 0, 4), (1, 3, 4, 4),
+                (1, 3, 2, 1), (1, 3, 2, 2))
 LAW_LOADS = (1, 5, 10)                  # mA
-LAW_CONSTANTS = ("KP", "FORCE_HOLD", "OVERRIDE_STEP")
+LAW_CONSTANTS = ("KP", "FORCE_HOLD", "OVERRIDE_STEP", "BLANK_CYCLES")
 
 
 def law_variant(work, values):
@@ -235,11 +241,11 @@ def law_variant(work, values):
 
 def law(params, work, jobs):
     corner = run_model.read_params(params)["corner"]
-    lines = [f"band limit {ACCEPT_BAND[corner]:.1f} mV; KP, FORCE_HOLD, OVERRIDE_STEP; loop checks at "
-             f"{', '.join(str(load) for load in LAW_LOADS)} mA over the margins; regulate profile over "
-             f"{len(STARTS) * len(SHIFTS)} start states and delays",
-             f"{'KP':>2} {'hold':>4} {'step':>4} {'failing':>9} {'widest mV':>9} {'10 mA band mV':>15} "
-             f"{'READY peak mV':>15}"]
+    lines = [f"band limit {ACCEPT_BAND[corner]:.1f} mV; KP, FORCE_HOLD, OVERRIDE_STEP, BLANK_CYCLES; loop "
+             f"checks at {', '.join(str(load) for load in LAW_LOADS)} mA over the margins; regulate profile "
+             f"over {len(STARTS) * len(SHIFTS)} start states and delays; worst of the eight periodic load steps",
+             f"{'KP':>2} {'hold':>4} {'step':>4} {'blank':>5} {'failing':>9} {'widest mV':>9} "
+             f"{'10 mA band mV':>15} {'READY peak mV':>15} {'steps mV':>9}"]
     for values in LAW_VARIANTS:
         copy = str(law_variant(work, values))
         swept = sweep(params, work, jobs, copy, LAW_LOADS)
@@ -248,8 +254,9 @@ def law(params, work, jobs):
         profile = spread(params, work, jobs, (copy,))
         bands, peaks = re.search(r"band from ([\d.]+ to [\d.]+) mV, READY peak from (-?[\d.]+ to -?[\d.]+) mV",
                                  profile[-1]).groups()
-        lines.append(f"{values[0]:2d} {values[1]:4d} {values[2]:4d} {failing:>9} {float(widest):9.2f} "
-                     f"{bands:>15} {peaks:>15}")
+        worst_step = max(value for _, value in step_run(params, work, copy))
+        lines.append(f"{values[0]:2d} {values[1]:4d} {values[2]:4d} {values[3]:5d} {failing:>9} "
+                     f"{float(widest):9.2f} {bands:>15} {peaks:>15} {worst_step:9.1f}")
     return lines
 
 

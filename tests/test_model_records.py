@@ -177,12 +177,13 @@ def test_statistics_from_values(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_law_variant_replaces_each_constant(tmp_path):
-    copy = records.law_variant(tmp_path, (3, 1, 4)).read_text()
+    copy = records.law_variant(tmp_path, (3, 1, 4, 2)).read_text()
     assert "localparam int          KP            = 3;" in copy
     assert "localparam int          FORCE_HOLD    = 1;" in copy
     assert "localparam int          OVERRIDE_STEP = 4;" in copy
+    assert "localparam int          BLANK_CYCLES = 2;" in copy
     landed = records.run_model.CONTROLLER.read_text()
-    assert "KP            = 1;" in landed and "FORCE_HOLD    = 3;" in landed
+    assert "KP            = 1;" in landed and "BLANK_CYCLES = 4;" in landed
 
 
 def test_law_variant_needs_each_constant(tmp_path, monkeypatch):
@@ -190,4 +191,4 @@ def test_law_variant_needs_each_constant(tmp_path, monkeypatch):
     source.write_text("localparam int KP = 1;\nlocalparam int FORCE_HOLD = 3;\n")
     monkeypatch.setattr(records.run_model, "CONTROLLER", source)
     with pytest.raises(records.RecordError, match="OVERRIDE_STEP"):
-        records.law_variant(tmp_path / "work", (1, 3, 2))
+        records.law_variant(tmp_path / "work", (1, 3, 2, 4))

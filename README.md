@@ -43,10 +43,11 @@ specification's, and the project's own rows are marked. Rows that are not met ar
 All figures come from the CI run of commit c58c347 (`bash .ci/run` on a clean clone with an empty
 HOME, 2026-12-21, 37 minutes, exit 0), in which `signoff run signoff/regulator.toml` ended SIGNOFF
 OPEN with every failing row on the pending list (the five rows of the controller's stock flow),
-and the model goals and the three planted faults passed. The phase is extracted, and every other
-block is a schematic. Rows marked "model" come from the real-number model, and the controller
-runs as RTL in d_cosim. The offset rows give the range of 10 fixed-seed mismatch samples at each
-corner.
+and the model goals and the three planted faults passed. The CI run of c386d60, with the
+start-up bench 50 ns shorter, gave the same figure in every row. The phase is extracted, and
+every other block is a schematic. Rows marked "model" come from the real-number model, and the
+controller runs as RTL in d_cosim. The offset rows give the range of 10 fixed-seed mismatch
+samples at each corner.
 
 | Row | Limit | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
@@ -187,27 +188,25 @@ The block budgets below are not met. None of them is a row of the specification.
 
 The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
 capacitors in each extracted phase. The figures below are ngspice's own counts ("Total analysis
-time") from the CI run of c58c347, one thread a run, with up to eight runs sharing the machine's
-eight cores. That run took 37 minutes of wall time for the whole of `.ci/run`.
+time") from the CI run of c386d60, one thread a run, with up to eight runs sharing the machine's
+eight cores. That run took 32 minutes of wall time and 189 CPU minutes for the whole of
+`.ci/run`.
 
 | Bench | Simulated | Runs | Time points a us | CPU (s) |
 |---|---|---|---|---|
-| regulate | 0.90 us | slow, tt, fast | 51,500 to 56,700 | 1499 / 1418 / 1400 |
-| startup | 0.55 us | slow, tt, fast | 56,500 to 59,800 | 983 / 935 / 921 |
-| steady, 5 mA | 0.45 us | slow, tt, fast | 52,300 to 56,400 | 747 / 705 / 691 |
-| steady, no load | 0.45 us | tt | 37,000 | 504 |
-| offset | 0.415 us | 30 samples | about 45,000 | 1756 in all |
-| model (block runs) | 6 short runs a corner | slow, tt, fast | | 487 in all |
-| faults (model bench and bias bench again) | | slow, tt, fast | | 424 in all |
-| bias, clamp, clock_delay, dcm_phase | | 36 short runs | | 66 in all |
+| regulate | 0.90 us | slow, tt, fast | 51,500 to 56,700 | 1265 / 1178 / 1176 |
+| startup | 0.50 us | slow, tt, fast | 55,900 to 58,900 | 751 / 710 / 704 |
+| steady, 5 mA | 0.45 us | slow, tt, fast | 52,300 to 56,400 | 626 / 582 / 595 |
+| steady, no load | 0.45 us | tt | 37,000 | 410 |
+| offset | 0.415 us | 30 samples | about 45,000 | 1614 in all |
+| model (block runs) | 6 short runs a corner | slow, tt, fast | | 522 in all |
+| faults (model bench and bias bench again) | | slow, tt, fast | | 414 in all |
+| bias, clamp, clock_delay, dcm_phase | | 36 short runs | | 78 in all |
 
-The runs sum to 209 core-minutes, over the budget of 200. Their time points a microsecond are
-those of the CI run of 6d3f5e4, which summed 167 core-minutes, so each time point cost about a
-fifth more in this run. A 250 ns slice of the regulate deck at tt, run with the window law and
-with the present law side by side, cost 27.2 and 28.3 ms a time point, so the controller does
-not account for it (`doc/failures.rst`, 7.8). The start-up bench now ends at 0.5 us, where every
-figure of this run's data is unchanged, which takes about 4 core-minutes off. Magic, KLayout,
-netgen, Yosys, OpenSTA and Icarus add a few core-minutes that are not summed.
+The runs sum to 177 core-minutes. The CI run of c58c347, with the start-up bench at 0.55 us and
+the same time points in every other run, summed 209 core-minutes in 37 minutes, so the count
+moves by about a sixth with the machine's load (`doc/failures.rst`, 7.8). Magic, KLayout,
+netgen, Yosys, OpenSTA and Icarus make up most of the rest of the CPU time.
 
 The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
@@ -248,7 +247,7 @@ The model's records are made by the targets below, each writing its committed re
 | `make model-params` | the `model` bench at three corners (about 2.5 CPU minutes each) | `model/params/` |
 | `make model-agreement` | six short transistor runs (3 to 9 CPU minutes each) and the model | `doc/model_agreement.txt` |
 | `make model-records` | the acceptance sweep (540 cases), the load steps, the regulate profile's spread and 1,000 calibration draws on the model (about 40 CPU minutes) | `doc/model_records.txt` |
-| `make model-law` | the law's constants varied on copies of the controller (about 80 CPU minutes) | `doc/model_law.txt` |
+| `make model-law` | the law's constants varied on copies of the controller (about 115 CPU minutes) | `doc/model_law.txt` |
 | `make offset-statistics` | the offset bench's 30 runs | `model/offset_statistics.txt` |
 
 ## 7. Files

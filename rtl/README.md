@@ -26,7 +26,7 @@ are blanked for four cycles. The figures were chosen on the real-number model
 | KP | 1 | proportional units of every turn, held back while a forced packet lands |
 | FORCE_HOLD | 3 | cycles a forced phase holds its own side off |
 | OVERRIDE_STEP | 2 | units that an override moves N, besides its step of one |
-| BLANK_CYCLES | 4 | cycles the opposite side stays blanked after a crossing |
+| BLANK_CYCLES | 4 | cycles the opposite side stays blanked after a crossing; no model run shows it acting (`doc/failures.rst`, 7.9) |
 | TOTAL_FULL | 60 | N at full scale; a step that would pass 0 or 60 stops there |
 
 The sources are listed below.
