@@ -553,3 +553,48 @@ run), its cause and its fix.
    four-input OR and NOR cells kept out of synthesis. The change was not kept, because neither
    the law's record nor the transistor runs were repeated on it. The blanking stays, with no
    reason shown, as a listed departure for the next revision.
+
+8. Stock Flow and Routed Controller
+-----------------------------------
+
+8.1 Gated clocks behind the inverted clock got no tree
+   The first run of the stock flow (``flow/run.sh``) left the slow corner at -0.28 ns of setup
+   slack on the trim outputs, and -0.18 ns into READY. The flow clones the clock inverter next to
+   its loads so that the tree builder leaves inverted clocks alone, so the eight clock gates on
+   the falling edge drove their 8 to 19 registers directly from the smallest gate cell (0.87 ns
+   of slew on the search clock). Fix: each clock gate takes the kit cell's strength as a
+   parameter, four for the search, step and modulation gates and two for the word gates. The
+   flow then met setup and hold at both corners, and the synthesized netlist kept its 0.514 ns.
+
+8.2 The history's multicycle matched nothing in the flow
+   The SDC found the history flops by a name that carried the cell, which only the project's
+   own synthesis gives, and the flow printed "instance not found". Fix: the flops are found by
+   cell with a filter on the name, and the SDC stops unless it finds all four.
+
+8.3 Routed clock tree costs the no-load row
+   On the routed netlist the controller's OpenSTA estimate over the plant test at tt was
+   0.57 mW with no load and 1.41 mW at 10 mA, against 0.18 and 0.81 mW for the synthesized
+   netlist. Cause: the tree builder put a sixteen-times buffer at every level of four trees and a
+   sixteen-times dummy load (54 uW alone) on a block of twenty clock sinks. Tried: four-times
+   buffers (0.39 mW), then no dummy load (0.33 mW), then one- and two-times buffers (0.31 mW),
+   each on the same activity. The last is kept. The tree still holds 13 buffers (96 uW), since
+   the builder makes a root and two leaves for each clock net, and splits the clock gates from
+   the registers. The steady bench with no load at tt then gave 1.089 mW (0.783 mW from the pins
+   and 0.306 mW for the controller) against the 1.0 mW limit, so the no-load row is open. Not
+   fixed: about 0.1 mW must go, for example by a block clock without a tree, whose pin load the
+   IP's clock buffer would then carry and the analog benches would count.
+
+8.4 Delays inside d_cosim stop the co-simulation
+   The routed netlist with its SDF at slow in d_cosim gave 508 "time reversal in Icarus Shim
+   VPI" errors in the regulate bench at slow, which void the run. Cause: ngspice steps back after
+   a rejected time point, and Icarus cannot follow once it has run events scheduled ahead of
+   ngspice's time. Fix: the routed netlist runs with 1 ps unit delays, which gave no reversal,
+   and each output's routed delay at slow reaches the circuit through a digital delay in the
+   deck (``scripts/routed_deck.py``). The RTL runs beside the routed netlist, for the dump that
+   the measurements read, and every difference between the two that outlasts 10 ps is logged.
+
+8.5 Delay cells kept out of the flow cost the word path
+   The phase clocks leave the routed controller through the kit's delay buffer (0.51 ns at slow),
+   which the flow chose for the port. With the delay buffers kept out, the flow's port buffers
+   became one-times cells, and the decision-to-word path at slow fell to -0.138 ns. The change
+   was taken back. The phase clocks' routed delay is part of the routed run (8.4).

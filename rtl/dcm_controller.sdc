@@ -51,7 +51,11 @@ set_output_delay -min [expr {-$latch_close_latest}]   -clock clk [get_ports {wor
 
 # The reset holds for at least four cycles each way, and what it clears on a
 # falling edge holds its value until cal rises after the release.
-set history [get_cells {*disable_history*sky130_fd_sc_hd__df*}]
+# The flops are found by their cell, whichever names synthesis gave them.
+set history [get_cells -filter {ref_name =~ sky130_fd_sc_hd__df*} {*disable_history*}]
+if {[llength $history] != 4} {
+    error "dcm_controller.sdc: [llength $history] history flops found, 4 expected"
+}
 set_multicycle_path -setup 2 -from $history
 set_multicycle_path -hold  1 -from $history
 
@@ -59,3 +63,9 @@ set_multicycle_path -hold  1 -from $history
 set_output_delay 0.0 -clock clk [get_ports {trim_target[*] trim_lower[*] trim_upper[*] cal ready}]
 
 set_load 0.02 [all_outputs]
+
+# ------------------------------------------------------------------------------
+# Derate
+# ------------------------------------------------------------------------------
+set_timing_derate -late  1.05
+set_timing_derate -early 0.95

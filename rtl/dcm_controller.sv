@@ -102,7 +102,7 @@ module dcm_controller (
         .gated_clock (cal_clock)
     );
 
-    dcm_clock_gate search_gate (
+    dcm_clock_gate #(.DRIVE(4)) search_gate (  // 19 trim and search registers
         .clock       (~clk),
         .enable      (reset | cal),
         .gated_clock (search_clock)
@@ -226,13 +226,13 @@ module dcm_controller (
         .out   (modulation_enable)
     );
 
-    dcm_clock_gate step_gate (
+    dcm_clock_gate #(.DRIVE(4)) step_gate (  // 11 registers: N and its flags
         .clock       (clk_inverted),
         .enable      (step_enable),
         .gated_clock (step_clock)
     );
 
-    dcm_clock_gate modulation_gate (
+    dcm_clock_gate #(.DRIVE(4)) modulation_gate (  // 17 override and hold registers
         .clock       (clk_inverted),
         .enable      (modulation_enable),
         .gated_clock (modulation_clock)
@@ -489,7 +489,7 @@ module dcm_controller (
 
         assign code = 4'((7'(total) + 7'(p)) >> 2);
 
-        dcm_clock_gate word_gate (
+        dcm_clock_gate #(.DRIVE(2)) word_gate (  // 8 word and outcome registers
             .clock       (clk_inverted),
             .enable      (reset | (next_phase[p] & words_move)),
             .gated_clock (word_clock)

@@ -7,10 +7,6 @@ read_verilog $::env(NETLIST)
 link_design dcm_controller
 read_sdc $::env(SDC)
 
-# 5% derate, as the stock flow's sign-off
-set_timing_derate -late  1.05
-set_timing_derate -early 0.95
-
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------

@@ -63,7 +63,8 @@ $(RTL_NETLIST): $(RTL_SOURCES) $(RTL_ROOT)/rtl/dcm_controller_synth.tcl
 # ------------------------------------------------------------------------------
 # Power of the plant's activity at tt
 # ------------------------------------------------------------------------------
-# 200 ns after settling, at 10 mA and with no load (codes near 0).
+# 200 ns after settling, at 10 mA and with no load (codes near 0), on the
+# synthesized netlist and on the routed one with its parasitics (make flow).
 
 controller-power: $(RTL_NETLIST)
 	@mkdir -p $(RTL_BUILD)/power
@@ -72,7 +73,10 @@ controller-power: $(RTL_NETLIST)
 	@for load in 10 0; do \
 	  cd $(RTL_BUILD)/power && vvp -n plant_test.vvp +corner=tt +load=$$load \
 	    +vcd=plant_tt_$${load}ma.vcd > plant_tt_$${load}ma.log || exit 1; \
-	  printf 'tt %2s mA  ' $$load; \
+	  printf 'tt %2s mA  synthesized  ' $$load; \
 	  $(PYTHON) $(RTL_ROOT)/scripts/controller_power.py plant_tt_$${load}ma.vcd \
 	    --start 1400 --stop 1600 --corner tt --netlist $(RTL_NETLIST) || exit 1; \
+	  printf 'tt %2s mA  routed       ' $$load; \
+	  $(PYTHON) $(RTL_ROOT)/scripts/controller_power.py plant_tt_$${load}ma.vcd \
+	    --start 1400 --stop 1600 --corner tt || exit 1; \
 	done

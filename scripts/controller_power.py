@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# controller_power.py  --  OpenSTA power of the synthesized controller
+# controller_power.py  --  OpenSTA power of the routed controller
 # ------------------------------------------------------------------------------
-"""OpenSTA power of the synthesized controller over a window of a VCD."""
+"""OpenSTA power of the routed controller over a window of a VCD."""
 
 import argparse
 import os
@@ -17,7 +17,8 @@ from pathlib import Path
 # Constants
 # ------------------------------------------------------------------------------
 ROOT        = Path(__file__).resolve().parent.parent
-NETLIST     = ROOT / "build" / "rtl" / "dcm_controller.synth.v"
+ROUTED      = ROOT / "build" / "flow" / "routed"
+NETLIST     = ROUTED / "dcm_controller.v"
 PDK_ROOT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY     = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 PERIOD_NS   = 5.0
@@ -224,12 +225,13 @@ def replay(folder, netlist, module, inputs, outputs, changes, start_fs, stop_fs)
 # ------------------------------------------------------------------------------
 # OpenSTA
 # ------------------------------------------------------------------------------
-def report_power(folder, netlist, module, liberty, gate):
+def report_power(folder, netlist, module, liberty, gate, spef=None):
     script = folder / "power.tcl"
     script.write_text("\n".join([
         f"read_liberty {liberty}",
         f"read_verilog {netlist}",
         f"link_design {module}",
+        f"read_spef {spef}" if spef else "",
         f"create_clock -name clk -period {PERIOD_NS} [get_ports clk]",
         f"set_load {LOAD_PF} [all_outputs]",
         f"read_vcd -scope power_replay/dut {gate}",
@@ -238,6 +240,9 @@ def report_power(folder, netlist, module, liberty, gate):
         "",
     ]))
     text = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder, "OpenSTA")
+    unread = [line for line in text.splitlines() if line.startswith("Warning") and ".spef" in line]
+    if unread:
+        raise PowerError("OpenSTA did not read the parasitics cleanly: " + unread[0])
     match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
     if not match:
         raise PowerError("OpenSTA printed no power total:\n" + text[-2000:])
@@ -248,8 +253,9 @@ def report_power(folder, netlist, module, liberty, gate):
 # Main
 # ------------------------------------------------------------------------------
 def controller_power(vcd, start_ns, stop_ns, corner, netlist=NETLIST, scope=None,
-                     keep=None):
-    """Return (milliwatts, OpenSTA report) for the window [start_ns, stop_ns]."""
+                     keep=None, spef=None):
+    """Return (milliwatts, OpenSTA report) for the window [start_ns, stop_ns].
+    The wires count only where a SPEF of the netlist is given."""
     if corner not in LIBERTY:
         raise PowerError(f"unknown corner {corner}; known: " + ", ".join(LIBERTY))
     liberty = LIBRARY / "lib" / LIBERTY[corner]
@@ -259,6 +265,8 @@ def controller_power(vcd, start_ns, stop_ns, corner, netlist=NETLIST, scope=None
         raise PowerError(f"bad window {start_ns} to {stop_ns} ns")
 
     netlist = Path(netlist).resolve()
+    if spef is not None and not Path(spef).is_file():
+        raise PowerError(f"parasitics {spef} are missing (make flow)")
     module, inputs, outputs = read_ports(netlist)
     if "clk" not in inputs:
         raise PowerError("the netlist has no clk input")
@@ -274,7 +282,7 @@ def controller_power(vcd, start_ns, stop_ns, corner, netlist=NETLIST, scope=None
     folder.mkdir(parents=True, exist_ok=True)
     try:
         gate = replay(folder, netlist, module, inputs, outputs, changes, start_fs, stop_fs)
-        watts, report = report_power(folder, netlist, module, liberty, gate)
+        watts, report = report_power(folder, netlist, module, liberty, gate, spef)
     finally:
         if not keep:
             shutil.rmtree(folder, ignore_errors=True)
@@ -287,15 +295,19 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="window start, ns")
     parser.add_argument("--stop", type=float, required=True, help="window end, ns")
     parser.add_argument("--corner", required=True, help="tt, slow or fast")
-    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--netlist", help="gate netlist (default: the routed one, with its SPEF)")
+    parser.add_argument("--spef", help="parasitics of the netlist")
     parser.add_argument("--scope", help="dotted VCD scope of the controller")
     parser.add_argument("--keep", help="folder that keeps the replay and reports")
     parser.add_argument("--report", action="store_true", help="print the OpenSTA report")
     args = parser.parse_args(argv)
 
+    netlist, spef = args.netlist, args.spef
+    if netlist is None:
+        netlist, spef = NETLIST, spef or ROUTED / f"{args.corner}.spef"
     try:
         milliwatts, report = controller_power(args.vcd, args.start, args.stop, args.corner,
-                                              args.netlist, args.scope, args.keep)
+                                              netlist, args.scope, args.keep, spef)
     except PowerError as error:
         print(f"controller_power: {error}", file=sys.stderr)
         return 1

@@ -173,3 +173,57 @@ def test_command_reports_errors(tmp_path, chain):
     assert result.returncode != 0
     assert "cannot read VCD" in result.stderr
     assert "controller_mw" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Parasitics
+# ------------------------------------------------------------------------------
+def test_missing_parasitics_fail(tmp_path, chain):
+    vcd = write_vcd(tmp_path / "fast.vcd", [5.0])
+    with pytest.raises(controller_power.PowerError, match="parasitics"):
+        controller_power.controller_power(vcd, 100.0, 900.0, "tt", chain,
+                                          spef=tmp_path / "none.spef")
+
+
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "toggle_chain"
+*DATE ""
+*VENDOR ""
+*PROGRAM ""
+*VERSION ""
+*DESIGN_FLOW ""
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n1 0.1
+*CONN
+*I b1:X O
+*I b2:A I
+*CAP
+1 b1:X 0.1
+*END
+"""
+
+
+def test_wire_capacitance_adds_its_switching(tmp_path, chain):
+    vcd = write_vcd(tmp_path / "fast.vcd", [5.0])
+    spef = tmp_path / "chain.spef"
+    spef.write_text(SPEF)
+    bare = power(vcd, chain)
+    wired, _ = controller_power.controller_power(vcd, 100.0, 900.0, "tt", chain, spef=spef)
+    # 0.1 pF more on one net that makes 200 M transitions a second
+    wire_mw = 0.5 * 0.1e-12 * 1.8 ** 2 * 2e8 * 1e3
+    assert wired - bare == pytest.approx(wire_mw, rel=0.3)
+
+
+def test_unread_parasitics_fail(tmp_path, chain):
+    vcd = write_vcd(tmp_path / "fast.vcd", [5.0])
+    spef = tmp_path / "chain.spef"
+    spef.write_text(SPEF.replace("*D_NET n1", "*D_NET n9"))
+    with pytest.raises(controller_power.PowerError, match="parasitics"):
+        controller_power.controller_power(vcd, 100.0, 900.0, "tt", chain, spef=spef)

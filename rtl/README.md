@@ -135,16 +135,20 @@ have gates of their own. Only the synchroniser, the run flops and the phase cloc
 edge.
 
 The power below is OpenSTA's, over 200 ns after settling in the plant test, with a gate-level
-replay of the run's inputs into the synthesized netlist (`make -f rtl/rtl.mk controller-power`).
-It is an estimate, because ngspice does not simulate the controller's supply current.
+replay of the run's inputs into each netlist (`make -f rtl/rtl.mk controller-power`). The routed
+netlist carries the parasitics that the kit's rules extract from the stock flow's layout
+(section 11). It is an estimate, because ngspice does not simulate the controller's supply
+current. The benches' power rows use the routed figure, over each run's own activity.
 
-| Activity | Liberty view | Power |
-|---|---|---|
-| tt, 10 mA (N moves every cycle) | tt_025C_1v80 | 0.80 mW |
-| tt, no load (N at 0) | tt_025C_1v80 | 0.18 mW |
+| Activity | Liberty view | Synthesized | Routed |
+|---|---|---|---|
+| tt, 10 mA (N moves every cycle) | tt_025C_1v80 | 0.81 mW | 1.15 mW |
+| tt, no load (N at 0) | tt_025C_1v80 | 0.18 mW | 0.31 mW |
 
-The figure at 10 mA is over the 0.35 mW of the plan's budget, because every cycle now moves N,
-its flags and the outcomes of one phase (`doc/failures.rst`, 7.4).
+The routed netlist adds a clock tree of 13 buffers (96 uW at no load), port buffers and the
+wires. The figure at 10 mA is over the 0.35 mW of the plan's budget, because every cycle now
+moves N, its flags and the outcomes of one phase (`doc/failures.rst`, 7.4), and the no-load
+figure leaves the regulator's no-load row open (`doc/failures.rst`, 8.3).
 
 ## 8. Co-simulation
 
@@ -167,6 +171,13 @@ acontroller [clk_d en_d above_target_d above_lower_d above_upper_d]
 The wrapper reads X and Z inputs as 0, because an adc_bridge passes through X between in_low
 and in_high and a 0-X-1 clock edge would count twice. `benches/blocks/cosim_check.sp` is the
 hand-run check of the wiring at tt.
+
+With `DCM_ROUTED` defined, the wrapper runs the routed netlist (module `dcm_controller_routed`,
+written by `flow/run.sh`) on the outputs and the RTL beside it for the dump, and logs to
+`routed_mismatch.log` every output difference between the two that outlasts 10 ps. The routed
+netlist runs with the kit's functional models and 1 ps unit delays, because an event that Icarus
+schedules ahead of ngspice's time stops the co-simulation. `make regulate-routed` adds each
+output's routed delay as a digital delay in the deck (section 11).
 
 ## 9. Verification
 
@@ -211,3 +222,34 @@ netlist with a 5% derate (`rtl/dcm_controller_sta.tcl`) is given below.
 The worst setup path at ss_n40C_1v76 is a decision to a word, through a mux select and an a31o.
 The registered outcomes of the next phase keep at least 0.55 ns, and the two loop clock gates
 0.5 ns.
+
+## 11. Stock flow
+
+`flow/run.sh build` (make target `flow`, part of `make all`) runs the kit's stock OpenROAD flow
+(`$FLOW_HOME`) on the RTL for sky130hd with `flow/config.mk`, from synthesis to the GDS. The flow
+repairs at the slow and fast corners together (ss_n40C_1v76 and ff_n40C_1v95) with 0.1 ns of
+setup and hold margin, reads the same SDC (with its 5% derate), and builds its clock tree from
+the one- and two-times clock buffers with no dummy load (`doc/failures.rst`, 8.3). The flow's own
+`make lvs` is not used. It then writes the routed netlist with plain instance names, its
+parasitics at each corner (kit rules: maximum RC at slow, nominal at tt, minimum at fast), each
+output's latest delay after its launching edge or decision, and the d_cosim image of section 8.
+
+`flow/run.sh report` (the `flow` bench of `signoff/regulator.toml`) times the routed design at
+each library corner alone, on its own extraction, and counts the router's DRC violations, the
+antenna violations and the unrouted nets.
+
+| Figure | Value |
+|---|---|
+| die | 131.7 x 131.7 um, 7,597 um2 of cells (46%) |
+| cells | 786, besides 1,782 tap, fill and decap cells |
+| setup slack, ss_n40C_1v76, maximum RC | +0.170 ns |
+| hold slack, ss_n40C_1v76, maximum RC | +0.395 ns |
+| setup slack, ff_n40C_1v95, minimum RC | +1.042 ns |
+| hold slack, ff_n40C_1v95, minimum RC | +0.095 ns |
+| DRC, antenna and open-net violations | 0 |
+
+The worst setup path at slow is still a decision to a word. The phase clocks leave through the
+kit's delay buffer that the flow chose for the ports, 1.51 to 1.63 ns after the clock edge at
+slow (0.66 to 0.70 ns at fast), which the RTL leaves out. `make regulate-routed` runs the
+regulate bench at slow on the routed netlist with these delays (`doc/regulate_routed.txt`).
+
