@@ -8,27 +8,34 @@ DCM 2:1 Switched-Capacitor Regulator
 1. Description
 --------------
 
-The regulator converts a 1.71 to 1.89 V supply to 0.7 V for 1 to 10 mA of digital load. It is a
-fully integrated 2:1 series-parallel converter with four phases, staggered by 5 ns and switched at
-50 MHz from a 200 MHz master clock. Each phase holds four binary-weighted cells of 1, 2, 4 and 8
-capacitor units (about 10.7 pF of MIM each). A disabled cell stays in its parallel state, so it
-moves no charge and draws no gate drive. A phase with all four cells disabled also stops its
-non-overlap clocks, and only its word latch keeps switching.
+The regulator converts a 1.71 to 1.89 V supply to 0.7 V for 1 to 10 mA of digital load, fully
+integrated on SKY130. It is a 2:1 series-parallel converter with four phases, staggered by 5 ns
+and switched at 50 MHz from a 200 MHz master clock. Each phase holds four binary-weighted cells
+of 1, 2, 4 and 8 MIM capacitor units (about 10.7 pF each). A disabled cell rests in its parallel
+state, so it moves no charge and draws no gate drive, and a phase with all four cells disabled
+also stops its non-overlap clocks.
 
-The output is regulated by dithered capacitance modulation, in the manner of the flying-capacitance
-dithering of "A Fully-Integrated 40-Phase Flying-Capacitance-Dithered Switched-Capacitor Voltage
-Regulator with 6mV Output Ripple" (Bang et al., section "Proposed Technique"). Each phase keeps its
-own 4-bit code. At its turn the code steps by one on the target comparator's decision, and the
-word that the phase latches is its code stepped by the decision of half a cycle earlier. Charge
-therefore arrives in packets of one capacitor unit every 5 ns. Outside the window of 0.675 to
-0.725 V the phase that turns takes full scale or zero, and a push-pull shunt clamp fires. For four
-master cycles after an override ends, the opposite override and clamp are blanked. No code steps
-up for four cycles after a zero override, and none steps down for eight after a full-scale one. Note that nothing holds the four codes together, so in steady state
-two phases can carry the load at a 10 ns rhythm.
+The output is regulated by dithered capacitance modulation, in the manner of the
+flying-capacitance dithering of "A Fully-Integrated 40-Phase Flying-Capacitance-Dithered
+Switched-Capacitor Voltage Regulator with 6mV Output Ripple" (Bang et al., section "Proposed
+Technique"). The four phases share one total code, which moves by one capacitor unit a cycle on
+the decision of the target comparator and is spread evenly over them. Outside the window of
+0.675 to 0.725 V one phase a crossing is forced to full scale or zero, and a push-pull shunt
+clamp is armed. At enable, each comparator's offset is trimmed by a 5-bit binary search.
 
-At enable, each comparator's signal input is shorted to its reference and its 5-bit offset trim
-is found by binary search, all three at once, in eleven master cycles. READY rises one cycle
-after the inputs reconnect.
+The blocks and their connections are shown below. The analog blocks are SPICE subcircuits under
+``ip/``, and the controller is SystemVerilog under ``rtl/``.
+
+::
+
+   VIN ─┬────────────────────────────────────────────────────────────────────────────┐
+        │                                                                            │
+   CLK ─► dcm_clock_buffer ─┬─ clk_ctrl ─► dcm_controller ─ phase_clk[3:0] ─► dcm_clock_delay x4 ─► dcm_phase x4 ─┬─ VOUT
+                            │                 ▲    │     └─ word[15:0] ──────────────────────────►              │
+                            └─ clk_cmp ─┐     │    └─ trim, cal                                                  │
+   VREF, VREFL, VREFH ──► dcm_comparator x3 ─┴─ decisions ─► dcm_clamp ◄── enables ────────────────────────────┤
+                                ▲                                                                             │
+   VOUT ────────────────────────┘          dcm_bias ─► comparator trims, clamp mirror                         │
 
 2. Pins
 -------
@@ -46,14 +53,14 @@ The pins of the IP are listed below. Logic levels are VIN and VSS.
      - 1.71 to 1.89 V and ground
    * - VOUT
      - output
-     - 0.7 V, 1 to 10 mA, on 2 nF of external decoupling
+     - 0.7 V, 1 to 10 mA, on 2 nF of decoupling outside the IP
    * - CLK
      - input
      - 200 MHz master clock
    * - EN
      - input
-     - low clears READY and turns the clamp off at once, parks every cell phase by phase, then
-       resets the controller
+     - high runs the regulator; low clears READY and the clamp at once, parks every cell
+       phase by phase, then resets the controller
    * - VREF, VREFL, VREFH
      - input
      - 0.700, 0.675 and 0.725 V, each with 20 pF of decoupling inside
@@ -64,26 +71,31 @@ The pins of the IP are listed below. Logic levels are VIN and VSS.
 3. Operating Conditions
 -----------------------
 
-The IP is specified over the conditions below, and signed off at the three corners that follow.
+The IP is specified over the conditions below.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Value
-   * - Supply
+   * - Supply VIN
      - 1.71 to 1.89 V
    * - Ambient
      - -40 to 85 C
    * - Load
      - 1 to 10 mA, steps with 10 ns edges
    * - Output decoupling
-     - 2 nF of nfet_01v8 gate capacitance outside, 2 nF inside
+     - 2 nF outside the IP (nfet_01v8 gate capacitance), 2 nF inside
+   * - CLK
+     - 200 MHz, running, or standing high, for 2 us before EN rises, because the comparators'
+       trim reference settles in about 1 us after a reset that follows a long evaluation
    * - EN low after power-up
-     - at least eight cycles of CLK (40 ns), with CLK running, before EN rises
-   * - CLK before EN
-     - running, or standing high, for 2 us before EN rises, because the comparators' trim
-       reference settles in about 1 us after a reset that follows a long evaluation
+     - at least eight cycles of CLK (40 ns) with CLK running, before EN rises
+   * - EN low for a new calibration
+     - at least eight cycles of CLK; a dip of less than four cycles parks the phases and
+       resumes without a new calibration
+
+It is signed off at the three corners below.
 
 .. list-table::
    :header-rows: 1
@@ -109,66 +121,207 @@ The IP is specified over the conditions below, and signed off at the three corne
      - 85 C
      - high
 
-4. Performance
---------------
+4. Electrical Characteristics
+-----------------------------
 
-The measured performance over the three corners, with the run that made each figure, is the
-results table of the README (section 2). Every whole-circuit figure there comes from the
-extracted phase in all four instances, with the other blocks as schematics with junction areas
-and estimated wire loads, on the specification's 2 nF bench capacitor. The figures of the
-regulate bench are plotted below, from the CI run that the README names.
+@TABLE@
 
-.. image:: regulate.png
-   :alt: VOUT and load current of the regulate bench at slow, tt and fast
+5. Loop and Law
+---------------
 
-5. Blocks
----------
-
-Each analog block is one SPICE subcircuit under ``ip/``. Their contents and device counts are given
-below.
+The controller keeps one total code N from 0 to 60. Phase p's code is the integer part of
+(N + p) / 4, so the four codes sum to N and never differ by more than one. The word that a phase
+latches at its turn sets which of its four cells switch. The law's constants are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Contents
-     - MOSFETs
-   * - dcm_phase
-     - enable latch, idle detect, non-overlap generator, gating, tapered drivers, four cells,
-       0.5 nF decap
-     - 183
-   * - dcm_sc_cell
-     - flying MIM capacitor and switches S1 to S4, sized to 12 ohm at full code and slow
-     - 4
-   * - dcm_comparator
-     - PMOS-input pair on a static tail, dynamic latch, SR latch and output buffer, 5-bit trim,
-       20 pF reference cap
-     - 73
-   * - dcm_bias
-     - constant-gm beta multiplier on res_high_po with start-up, three 10 uA sinks, and the
-       clamp's reference mixed with a current that falls with temperature
-     - 16
-   * - dcm_clamp
-     - 8 mA source and sink mirrored from the bias, gated by EN, READY and blanking
-     - 31
-   * - dcm_clock_buffer
-     - CLK buffer, comparator clock (inverted) and controller clock
-     - 8
-   * - dcm_clock_delay
-     - long-channel delay of each phase clock, so the word latch closes after the word settles
-     - 8
+   * - Constant
+     - Value
+     - Action
+   * - step of N
+     - 1 unit a cycle
+     - up on a decision below target, down above it; N stops at 0 and 60
+   * - KP
+     - 1 unit
+     - added to the turning phase's word in the direction of the decision, not kept in N
+   * - forced phase
+     - one a crossing
+     - the turning phase takes full scale below 0.675 V or zero above 0.725 V
+   * - FORCE_HOLD
+     - 3 cycles
+     - the forced side is held off, and KP and the clamp held back, until the forced packet
+       has been sampled
+   * - OVERRIDE_STEP
+     - 2 units
+     - an override moves N this much further towards the load
+   * - BLANK_CYCLES
+     - 4 cycles
+     - the opposite override and clamp are blanked after a crossing
 
-The whole circuit holds 1,042 MOSFETs (four phases, three comparators, four clock delays, the
-clamp, the bias, the clock buffer and a READY buffer of 4). The controller is SystemVerilog under ``rtl/`` (see
-``rtl/README.md``) and runs in ngspice through d_cosim.
+A clamp side is armed only once the crossing's forced packet has been seen and the output is
+still outside the window. The law was chosen on the real-number model of ``model/``, which runs
+the controller itself around four phases of sixteen flying-capacitor states, three sampled
+comparators and the clamp, with parameters from block runs of the extracted phase at each
+corner. A law was accepted only where every load from 1 to 10 mA at every corner held its band
+from two start voltages, with the switching instants moved by 1 ns either way and the unit
+charge by 15% (``doc/model_records.txt``, ``doc/design_review.rst`` section 4). The model's
+ripple at 10 mA stands beside the transistors' as a row of section 4.
 
-6. Layout
----------
+The plot below gives the model's ripple from 1 to 10 mA at each corner, with the transistor
+points at 10 mA. The model prints no efficiency, so its efficiency panel shows only the lossless
+2:1 ceiling (2 VOUT / VIN). The model lines come from ``make datasheet-plots`` on commit 9c2848a,
+and the markers from the CI run of c58c347, whose efficiency counted the synthesized controller.
+With the routed controller, efficiency at 10 mA is 1 to 1.5 points lower (section 4).
+
+.. image:: ripple_efficiency.png
+   :alt: ripple and efficiency against load, model and transistors
+
+The load steps of the regulate bench at tt are shown below (transistors, extracted phase,
+controller as RTL, ``make datasheet-plots`` on commit 9c2848a).
+
+.. image:: load_step.png
+   :alt: VOUT and load current around the 1 to 10 mA and 10 to 1 mA steps at tt
+
+The start-up from EN with VOUT at 0 and a 70 ohm load is shown below (start-up bench at tt,
+transistors, extracted phase, same run). READY rises 79 ns after EN, and every 100 ns median
+lies within 10 mV of target from 335 ns.
+
+.. image:: startup.png
+   :alt: VOUT and READY from EN at tt
+
+6. Calibration
+--------------
+
+At enable each comparator's signal input is shorted to its reference, and its 5-bit
+current-steering trim is found by binary search, all three at once, two cycles a bit, in eleven
+master cycles. The search ends on the highest code that still decides below, so each threshold
+ends between 0 and 1 step above its reference. READY rises one cycle after the inputs
+reconnect. The trim step and reach at each corner are listed below (``comparator_trim.sp`` and
+the model bench's block runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Reach about code 16
+     - Pre-calibration offset, mean and sd (lower comparator)
+   * - slow
+     - 1.05 mV
+     - -16.8 to +15.8 mV
+     - -2.5 and 5.0 mV
+   * - tt
+     - 1.20 mV
+     - -19.2 to +18.0 mV
+     - -3.2 and 5.6 mV
+   * - fast
+     - 1.45 mV
+     - -23.2 to +21.8 mV
+     - -3.9 and 6.2 mV
+
+The reach covers less than 4 sigma of the pre-calibration offset at every corner, so 0 to 3 of
+1,000 model draws a corner saturate a comparator's trim (section 9). The histogram below gives
+the offsets before and after calibration over 1,000 fixed-seed draws a corner of the
+pre-calibration trip points (``model/calibration.py``, seed 1, commit 9c2848a, model). No
+calibrated trip point lies beyond 2 mV.
+
+.. image:: offset_histogram.png
+   :alt: comparator offsets before and after calibration, model
+
+The comparator's input-referred noise is an estimate from ngspice's ``.noise`` on one held state
+of the integrating first stage, because ngspice's devices are silent in a transient
+(``benches/blocks/comparator_noise.sp``, schematic, hand run). It is listed below, with the
+integration time that sets its bandwidth (1 / (2 T_int)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integration time
+     - Input-referred noise, estimate
+   * - slow
+     - 1.11 ns
+     - 215 uV rms
+   * - tt
+     - 0.77 ns
+     - 264 uV rms
+   * - fast
+     - 0.61 ns
+     - 336 uV rms
+
+The input pair gives most of it. The estimate leaves out the reset noise of the integrating
+nodes and the second stage, and their leak would raise it by about 10%.
+
+7. Controller Timing
+--------------------
+
+The controller runs at 200 MHz. Phases switch on rising edges of CLK and the comparators decide
+after falling edges, and each phase clock passes ``dcm_clock_delay``, so the word latch of a
+phase closes after its word has settled. The constraints are measured figures of the analog
+blocks, listed below (``rtl/dcm_controller.sdc``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Source
+   * - clock period, uncertainty
+     - 5.0 ns, 0.1 ns
+     - CLK
+   * - decision after the falling edge (input delay)
+     - 1.25 to 2.08 ns, 0.30 ns slew
+     - comparator delay bench (2.22 ns at slow, 1.48 ns at fast, less the clock buffer)
+   * - word latch close after the phase clock (output credit)
+     - 1.33 to 2.20 ns
+     - clock_delay bench on the extracted phase (2.06 ns at slow, 1.35 ns at fast)
+   * - derate
+     - 5%
+     - late 1.05, early 0.95
+
+The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``) for sky130hd, with
+repair at the slow and fast libraries together. Each library corner is then timed alone on the
+routed design's own extraction. The results of the flow's run in the sign-off run of section 4
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library, parasitics
+     - Setup slack
+     - Hold slack
+   * - ss_n40C_1v76, maximum RC
+     - +0.170 ns
+     - +0.395 ns
+   * - ff_n40C_1v95, minimum RC
+     - +1.042 ns
+     - +0.095 ns
+
+The worst setup path is a decision to a word. The router left no DRC or antenna violation and
+no open net. The phase clocks leave the routed controller 1.51 to 1.63 ns after the clock edge
+at slow, and the words 1.41 to 1.48 ns after their decision.
+
+Every whole-circuit bench runs the controller as RTL in d_cosim. ``make regulate-routed`` runs
+the regulate bench at slow on the routed netlist instead, with each output's routed delay at slow
+as a digital delay in the deck, beside the same bench on the RTL. The routed netlist runs with
+unit delays of 1 ps, because Icarus inside d_cosim cannot hold events ahead of ngspice's time
+(``doc/failures.rst`` 8.4), and the RTL beside it gave the same outputs throughout. Its main
+figures are listed below (``doc/regulate_routed.txt``, extracted phase).
+
+@ROUTED@
+
+The loop holds every row with the routed delays. The ripple at 10 mA and the undershoot grow,
+because the phases switch about 1.6 ns later against the comparators' sample than the RTL has
+them. The model carries no controller delay, so its ripple at slow stands against the RTL runs.
+
+8. Layout and Area
+------------------
 
 One phase is drawn by ``layout/dcm_phase.tcl`` in Magic from the kit's device generators and
-extracted by ``layout/extract_phase.tcl`` with Magic's parallel-device merge, capacitance only.
-The extracted phase replaces the schematic in all four instances of every whole-circuit bench.
-Its main figures are given below (``signoff run signoff/dcm_phase.toml``).
+extracted with Magic's parallel-device merge, capacitance only. The extracted phase replaces the
+schematic in all four instances of every whole-circuit bench. Its figures are listed below
+(``signoff run signoff/dcm_phase.toml``, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -187,12 +340,65 @@ Its main figures are given below (``signoff run signoff/dcm_phase.toml``).
    * - Checks
      - Magic's full DRC, the kit's KLayout deck and LVS with netgen are clean
 
-The bottom plates carry about 110 fF a unit (8% of the unit, against the 2% that the schematic
-assumed), which costs the phase about six points of efficiency against its schematic. The phase
-bench gives 66.1, 67.4 and 66.2% at slow, tt and fast on the extracted phase. The clock lines of
-the phase each run in a band of their own, and the four word latches sit beside the latch gate,
-so that only the static hold nets cross the transistor row.
+The bottom plates carry about 110 fF a unit (8% of the unit), which costs the phase about six
+points of efficiency against its schematic. The phase bench gives 66.1, 67.4 and 66.2% at slow,
+tt and fast on the extracted phase.
 
 .. image:: dcm_phase_layout.png
    :alt: the drawn phase
 
+The routed controller is 131.7 x 131.7 um (17,340 um2), with 786 cells in 7,597 um2 (46%
+utilization). The other analog blocks are not drawn. The area of the IP is given below, with the
+undrawn blocks estimated from their devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - four phases
+     - 1.084 mm2
+     - drawn phase, four times
+   * - controller
+     - 0.017 mm2
+     - stock flow's die
+   * - comparators, bias, clamp, clock buffer, clock delays
+     - not drawn
+     - schematics; the three comparators' 20 pF reference capacitors alone take about
+       0.03 mm2 of MIM
+   * - output decoupling inside (2 nF)
+     - not drawn
+     - the phases hold 0.5 nF each under their MIM arrays
+
+9. Departures
+-------------
+
+The design departs from the plan and the specification in the points below. Each reason is
+given in ``doc/failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Departure
+     - Reason
+   * - No-load power over 1.0 mW with the routed controller
+     - the stock flow's clock tree and the clock pins of the ten clock gates bring the
+       controller's estimate to 0.31 mW at tt (8.3)
+   * - Trim reach under 4 sigma of the pre-calibration offset
+     - the offset's sd is 5.0 to 6.4 mV against the plan's 4 mV, and a larger step passes 1.5 mV
+       at fast (3.18 and the later entries of section 3)
+   * - Comparators are a static-tail input pair with a dynamic latch, not StrongARM stacks
+     - a StrongARM of the same input area had trim steps that ran backwards and drew about
+       62 uW more a comparator
+   * - Comparator decision at slow 2.22 ns, over the plan's 1.5 ns
+     - the input pair is sized for offset; the word path holds it at +0.17 ns after routing
+   * - Efficiency at 10 mA under the 60% stretch at tt
+     - bottom-plate charge of the drawn MIM array (5.6) and the controller's power (7.4)
+   * - Opposite-side blanking kept with no reason shown in a model run
+     - removing it was not repeated on the law's record and the transistors (7.9)
+   * - Controller at 10 mA over the plan's 0.35 mW
+     - every cycle moves N, its flags and one phase's outcomes (7.4), and the routed tree adds
+       to it (8.3)
+   * - d_cosim wrapper with two output ports
+     - ngspice's Icarus interface hangs on a port wider than 32 bits (4.1)

@@ -236,6 +236,32 @@ run), its cause and its fix.
    5.9 mV), so mean +- 4 sd spans -26.1 to +21.3 mV against a reach of 21.8 and 23.2 mV either
    side of code 16.
 
+3.19 Trim range short of four sigma at slow and tt as well
+   The offset bench at fast with the mismatch draw kept on one group of devices at a time (30
+   samples a group) gave 4.09 mV of sd from the second stage's NMOS inputs (XMNI1/2, w = 2 um,
+   over a first-stage gain of about 2), 3.22 mV from the input pair, 0.97 mV from the latch and
+   under 0.02 mV from the trim DAC, 5.30 mV together against 5.34 mV with all of it drawn. With
+   the DAC alone drawn the code-16 trip point is -0.75 mV, so the 10-sample means of -1.6 to
+   -3.9 mV are mostly sampling noise. The step follows 1 / gm of the pair (1.10, 1.24 and
+   1.46 mV at slow, tt and fast), so code 0 reached only -17.7 mV at slow. Tried: XMNI at
+   w = 4 um (nf = 2). The pooled sd fell to 4.10, 3.54 and 3.81 mV at fast, slow and tt (30
+   samples), the slow decision grew by 24 ps, and four sigma was met at fast only. A pair of
+   twice the width took the slow decision from 2.27 to 2.76 ns and was not kept.
+
+3.20 Trim step flattened over the corners
+   Fix, with the XMNI of 3.19: the trim reference mirror is longer than the bias diode (XMBR
+   w = 19.5 um, l = 1 um, against the diode's 0.5 um), so its ratio rises at ss and cold and
+   falls at ff and hot as the pair's gm does. The step is 1.41, 1.41 and 1.44 mV at slow, tt and
+   fast (``comparator_trim.sp``), and codes 0 and 31 reach -22.8 to +20.9, -22.6 to +21.1 and
+   -23.1 to +21.6 mV. On the offset rows' 10 samples every comparator's mean -+ 4 sd lies inside
+   that reach at every corner, with 0.6 mV to spare at fast. The slow decision is 2.241 ns
+   (28 ps faster, from the larger trim current), the earliest at fast 1.460 ns, and the
+   kickback is at or below the old one. The three comparators draw 18 uW more. Not fixed: the
+   flattening comes from process more than temperature, so the step is 1.59 mV at ss, 1.71 V,
+   85 C (1.34 mV before), a crossed corner that no row holds, and the 10-sample sd is still 4.4
+   to 4.9 mV at fast and tt against the plan's 4 mV. A sixth trim bit reached -36.8 to +34.0 mV
+   at slow but cost 152 ps of decision at slow and a wider controller, and was not taken.
+
 4. Controller
 -------------
 

@@ -30,18 +30,21 @@ XMSDP  gref vss  ref  vin sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=2 ad=0.58  as
 * ------------------------------------------------------------------------------
 * Bias mirror
 * ------------------------------------------------------------------------------
-* The trim reference mirrors the diode with its own finger width, so that the
-* ratio holds over process and the step follows only the pair's gm over
-* temperature. A 0.42 um mirror here moved the step by a third between ss and ff.
-* The tref gate carries about 3.6 pF of unit gates on 1.4 uA, so it settles
+* The trim reference is a long mirror (l = 1 um) of the l = 0.5 um diode. Its
+* ratio rises at ss and cold and falls at ff and hot, which cancels the pair's
+* gm: the step is 1.41 / 1.41 / 1.44 mV at slow / tt / fast, where a copy of
+* the diode's finger gave 1.10 / 1.24 / 1.46 mV and 16 steps reached only
+* 17.7 mV at slow. A 0.42 um mirror here moved the step by a third between ss
+* and ff. The extra current at slow also speeds the first stage.
+* The tref gate carries about 3.6 pF of unit gates on 1.5 uA, so it settles
 * in about 1 us. With CLK stopped low the comparator rests in evaluation, every
 * unit drain sits at VIN, and the first reset kicks tref by about 0.15 V. CLK
 * must therefore run, or stand high, for 2 us before EN starts calibration.
 XMBD   ibias ibias vin vin sky130_fd_pr__pfet_01v8 w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16     $ 10 uA diode, low overdrive for tail headroom
 XMBT   tail  ibias vin vin sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=21.2 ps=30.2      $ 5x, 50 uA tail for speed at slow
-XMBR   nref  ibias vin vin  sky130_fd_pr__pfet_01v8 w=4.4  l=0.5 nf=1 ad=1.28  as=1.28  pd=9.38 ps=9.38   $ 5.5 uA, diode finger width
+XMBR   nref  ibias vin vin  sky130_fd_pr__pfet_01v8 w=19.5 l=1   nf=2 ad=2.83  as=5.66  pd=10.33 ps=20.66 $ 6.1 uA at tt, 6.7 uA at slow, 5.5 uA at fast
 XMBN   nref  nref  vss vss  sky130_fd_pr__nfet_01v8 w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=4 mult=4
-XMBM   tref  nref  vss vss  sky130_fd_pr__nfet_01v8 w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ quarter, 1.4 uA
+XMBM   tref  nref  vss vss  sky130_fd_pr__nfet_01v8 w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ quarter, 1.5 uA
 XMBU   tref  tref  vin vin  sky130_fd_pr__pfet_01v8 w=0.5  l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7 mult=7   $ seven trim units, sets the lsb
 
 * ------------------------------------------------------------------------------
@@ -56,8 +59,11 @@ XMR2   din   clkb vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 a
 * Second stage latch
 * ------------------------------------------------------------------------------
 * nmos inputs, so the release level stays below the tail at the fast corner
-XMNI1  xa    dip  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 3 fF on each integration node
-XMNI2  xb    din  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Their threshold mismatch, divided by the first stage's gain (about 2 at
+* fast), gave the largest share of the offset at w = 2 um (4.1 of 5.3 mV sd
+* at fast); at w = 4 um it is about 2.4 mV, beside 3.2 mV from the input pair.
+XMNI1  xa    dip  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16      $ 6 fF on each integration node
+XMNI2  xb    din  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 XMLN1  outa  outb xa   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLN2  outb  outa xb   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLP1  outa  outb vin  vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 * Hand run from this folder. For another corner swap the library section and
 * the temperature, set vdd, and set trip to that corner's code-16 trip point
-* from comparator_trim.sp (-0.95 mV ss -40 C, -1.20 mV tt, -1.39 mV ff 85 C).
+* from comparator_trim.sp (-1.05 mV ss -40 C, -1.20 mV tt, -1.29 mV ff 85 C).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8

@@ -1,29 +1,19 @@
-* comparator input-referred noise, an ESTIMATE from .noise on a linearised state
+* comparator input-referred noise, an estimate from .noise on a held state
 * ------------------------------------------------------------------------------
 * comparator_noise.sp  --  input-referred noise of the integrating first stage
 * ------------------------------------------------------------------------------
-* Hand run from this folder: ngspice -b comparator_noise.sp. For another corner
+* Hand run from this folder (ngspice -b comparator_noise.sp). For another corner
 * swap the library section and the temperature, set vdd (slow: ss, -40 C,
-* 1.71 V; fast: ff, 85 C, 1.89 V), and set trip to that corner's code-16 trip
-* point from comparator_trim.sp (-0.95 mV ss, -1.20 mV tt, -1.39 mV ff); trip
-* only places the clocked copy's input. Do not set klu here: it breaks .noise.
+* 1.71 V; fast: ff, 85 C, 1.89 V) and trip (comparator_trim.sp: -1.05 mV ss,
+* -1.20 mV tt, -1.29 mV ff). klu is left out, because it breaks .noise.
 *
-* ngspice's devices make no noise in a transient, so the noise of this clocked
-* comparator can only be ESTIMATED, from .noise on one linearised state. The
-* figure below is such an estimate, not a simulated decision noise.
-*
-* Method. A clocked copy (xtime) gives the integration time T_int: from the
-* comparator clock rising through vdd/2 to the faster second-stage node (xa or
-* xb) falling through 0.9 vdd, where the latch starts to regenerate; it also
-* gives the integration nodes' common mode at T_int/2. A held copy (xnoise)
-* sits in evaluation at that point, and .noise runs from the differential input
-* vd to v(dip,din). With a noise density S_in(f) referred to the input, an
-* integration over T_int weights it by |sinc(f T_int)|^2, whose noise bandwidth
-* is B_n = 1/(2 T_int), so
-*     noise_rms = sqrt( integral of S_in(f) df from 1 kHz to B_n )
-* (brick wall at B_n; exact for white noise on an ideal integrator). ngspice's
-* inoise_total over that sweep is this integral. The equivalent gain printed is
-* onoise_total / inoise_total over the same band.
+* ngspice's devices are silent in a transient, so the figure is an estimate. A
+* clocked copy gives the integration time T_int, from the comparator clock
+* through vdd/2 to the first of xa and xb through 0.9 vdd, and the common mode
+* of dip and din halfway. A held copy sits in evaluation at that point, and
+* .noise runs from vd to v(dip,din) over 1 kHz to B_n = 1 / (2 T_int), the
+* noise bandwidth of an ideal integrator over T_int. inoise_total is then the
+* input-referred rms noise.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
@@ -170,7 +160,7 @@ let gain = onoise_total/inoise_total
 echo "t_int_ps = $&kt_int_ps  noise_bandwidth_mhz = $&kbn_mhz  hold_v = $&khold"
 echo "onoise_mv_rms = $&onoise_mv_rms"
 echo "gain = $&gain"
-echo "ESTIMATE from .noise on a linearised integrating state, not a transient:"
+echo "estimate from .noise on a held integrating state, not a transient:"
 echo "noise_uv_rms = $&noise_uv_rms"
 * shares, in V rms referred to the input over the same band ("print all" in
 * this plot lists every generator); poly_xr1 is the bias's res_high_po XR1,
