@@ -536,9 +536,10 @@ run), its cause and its fix.
    Over the acceptance sweep of ``make model-records`` (1 to 10 mA, two start states, the
    switching delay moved by 1 ns either way, 1.16 ns at slow, and the unit charge by 15% either
    way) the landed law keeps every code spread at one and fires no override in a steady window,
-   but 11 of the 540 cases exceed their band limit: 7 at tt (19.9 to 20.8 mV against the 19.8 mV
-   that the 26% gap of 6.2 leaves of 25 mV) and 4 at fast (25.5 to 30.7 mV), each with the
-   delay moved 1 ns later or the charge 15% larger, at 3 to 7 mA. Tried, in ``doc/model_law.txt``:
+   but 11 of the 540 cases exceed their band limit: 6 at tt (20.0 to 20.6 mV against the 19.8 mV
+   that the 26% gap of 6.2 leaves of 25 mV) and 5 at fast (25.5 to 30.7 mV), each with the
+   charge 15% larger, at 4 to 7 mA (parameters of the comparator of 3.20; with the comparator
+   before it, 7 at tt and 4 at fast). Tried, in ``doc/model_law.txt``:
    KP of 0, 2 and 3 (more cases fail at tt and fast, KP of 0 by far), a forced hold of 1 or 2
    cycles (one or two cases at fast), and an override step of 0 or 4 (no failing case at fast
    with 0, but a 10 mA band of 24 to 33 mV at slow on the regulate profile, where overrides carry

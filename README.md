@@ -145,10 +145,10 @@ steady window and a code spread of at most one. The gaps above tighten the band 
 periodic 1 to 10 mA load steps, the regulate profile over the start states and delays, and the
 trim search over 1,000 fixed-seed draws of the pre-calibration trip points. Over the sweep the
 landed law keeps every code spread at one and fires no override in a steady window. Eleven of
-its 540 cases, each with the delay 1 ns later or the charge 15% larger, exceed their band limit
-(19.9 to 20.8 mV at tt, 25.5 to 30.7 mV at fast), a listed miss (`doc/failures.rst`, 7.6). The
-load steps stay within 29 to 57 mV of target. Of the 1,000 draws at each corner, 0 to 3
-saturate a comparator's trim, and no calibrated trip point lies beyond 2 mV.
+its 540 cases, each with the charge 15% larger, exceed their band limit (20.0 to 20.6 mV at tt,
+25.5 to 30.7 mV at fast), a listed miss (`doc/failures.rst`, 7.6). Of the 1,000 draws at each
+corner, none saturates a comparator's trim, every comparator's mean -+ 4 sd lies inside the
+trim's reach, and no calibrated trip point lies beyond 2 mV.
 
 ## 4. Departures From the Plan
 
@@ -215,11 +215,12 @@ merge), and the idle detect of the present phase to 311.
 ## 6. Use
 
 The project needs these tools on the PATH: ngspice 45 (with d_cosim and Icarus's ivlng), Icarus
-Verilog 13, Yosys with read_slang, OpenSTA (`sta`), Magic, netgen, KLayout, Python 3 with NumPy
-and pytest, and the sign-off command `signoff`. The PDK is read from `$PDK_ROOT/sky130A`. Only the datasheet plot
-(`scripts/plot_regulate.py`) needs matplotlib, which CI does not install. `signoff` is the project's
-sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failure is on the pending list.
+Verilog 13, Yosys with read_slang, OpenSTA (`sta`), OpenROAD with the stock OpenROAD flow in
+`$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and the sign-off command
+`signoff`. The PDK is read from `$PDK_ROOT/sky130A`. Only the datasheet's plots
+(`scripts/plot_regulate.py`, `scripts/plot_datasheet.py`) need matplotlib, which CI does not
+install. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 The main job, the regulate bench at the typical corner, is run by:
 
@@ -240,6 +241,11 @@ run by `make long-runs` (six runs of 37 to 40 CPU minutes each, one thread a run
 `doc/long_runs.txt`. On the present law every settled window from 300 ns on holds a band of 8.5
 to 26.5 mV with a code spread of one, the widest in the first window after settling.
 
+`make regulate-routed` runs the regulate bench at slow on the routed controller with its routed
+output delays, beside the same bench on the RTL (two runs of about 2.5 CPU minutes), and writes
+`doc/regulate_routed.txt`. `make datasheet-plots` remakes the datasheet's plots
+(`doc/datasheet.mk`).
+
 The model's records are made by the targets below, each writing its committed result.
 
 | Target | Runs | Result |
@@ -258,6 +264,7 @@ The project's files are arranged as shown below.
 |---|---|
 | `ip/` | one SPICE subcircuit a block, plus `dcm_core` and `dcm_regulator` that join them |
 | `rtl/` | the controller, its d_cosim wrapper, clock gate, synthesis and timing scripts |
+| `flow/` | the stock OpenROAD flow of the controller, its report, and the routed views for the benches |
 | `layout/` | the Magic scripts that draw and extract the phase, its make file and its picture |
 | `benches/` | ngspice decks of the sign-off benches, and block benches under `blocks/` |
 | `scripts/` | measurement of ripple, median, power and settling, and the controller's power |
