@@ -124,7 +124,185 @@ It is signed off at the three corners below.
 4. Electrical Characteristics
 -----------------------------
 
-@TABLE@
+The table below gives every row of the specification at each corner, from the CI run of commit
+5e59d82 (``bash .ci/run`` on a clean clone, ``signoff run signoff/regulator.toml`` and
+``signoff/dcm_phase.toml``). Whole-circuit figures come from the extracted phase in all four
+instances, with every other analog block as its schematic with junction areas and estimated
+wire loads, and the controller as RTL in d_cosim. The controller's power in the efficiency and
+no-load rows is OpenSTA's estimate on the routed netlist with its parasitics, from the run's own
+activity. Rows marked model come from the real-number model. The offset rows give the range of
+10 fixed-seed mismatch samples a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 10 10 8 18
+
+   * - Parameter
+     - Limit
+     - slow
+     - tt
+     - fast
+     - Unit
+     - Source
+   * - Median output error, 1 mA (median_1ma)
+     - -10 to 10
+     - -0.10
+     - 1.84
+     - 3.63
+     - mV
+     - regulate bench
+   * - Median output error, 10 mA (median_10ma)
+     - -10 to 10
+     - 0.51
+     - 1.68
+     - 1.96
+     - mV
+     - regulate bench
+   * - Ripple at 10 mA, 1% to 99% band (ripple_10ma)
+     - at most 40
+     - 12.0
+     - 16.3
+     - 17.8
+     - mV
+     - regulate bench
+   * - Efficiency at 10 mA (efficiency_10ma)
+     - at least 50
+     - 56.1
+     - 54.7
+     - 52.8
+     - %
+     - regulate bench
+   * - Undershoot, 1 to 10 mA step (undershoot)
+     - at most 80
+     - 38.7
+     - 31.1
+     - 36.2
+     - mV
+     - regulate bench
+   * - Overshoot, 10 to 1 mA step (overshoot)
+     - at most 90
+     - 46.5
+     - 41.0
+     - 26.6
+     - mV
+     - regulate bench
+   * - Steady override cycles (loop_stability)
+     - 0
+     - 0
+     - 0
+     - 0
+     - cycles
+     - regulate bench
+   * - Ripple at 10 mA, stretch (ripple_10ma_stretch)
+     - at most 20 at tt
+     -
+     - 16.3, met
+     -
+     - mV
+     - regulate bench
+   * - Efficiency at 10 mA, stretch (efficiency_10ma_stretch)
+     - at least 60 at tt
+     -
+     - 54.7, missed
+     -
+     - %
+     - regulate bench
+   * - Median output error, 5 mA (function, function_tt)
+     - -10 to 10
+     - 0.61
+     - -1.72
+     - 0.19
+     - mV
+     - steady bench
+   * - Input power, no load (noload_power)
+     - at most 1.0 at tt
+     -
+     - 1.108, missed (0.802 from the pins, 0.306 controller)
+     -
+     - mW
+     - steady bench
+   * - Start-up, EN to settled (startup)
+     - at most 1000
+     - 275
+     - 335
+     - 310
+     - ns
+     - start-up bench
+   * - Bias start-up (bias_startup)
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     -
+     - bias bench
+   * - Offset after calibration, target, lower, upper (offset_*)
+     - -2 to 2
+     - -1.08 to 1.16
+     - -0.80 to 0.71
+     - -0.79 to 0.72
+     - mV
+     - offset bench, 10 samples
+   * - Offset before calibration, 3 sigma of 10 samples (precal_offset_*)
+     - reported
+     - -15.0 to 13.8
+     - -16.3 to 13.5
+     - -17.6 to 13.3
+     - mV
+     - offset bench, 10 samples
+   * - Transistor ripple for the model's agreement (ripple_10ma_at_*)
+     - reported
+     - 12.0
+     - 16.3
+     - 17.8
+     - mV
+     - regulate bench
+   * - Model ripple at 10 mA (model_ripple_10ma_*), model
+     - within 25% of the transistors' (goal)
+     - 12.4 (+2.6%)
+     - 18.1 (+11.1%)
+     - 16.1 (-9.9%)
+     - mV
+     - model bench
+   * - Controller bench failures, reset test unknowns (logic_bench, logic_reset)
+     - 0
+     -
+     - 0, 0
+     -
+     -
+     - controller bench
+   * - Routed violations (flow_violations)
+     - 0
+     -
+     - 0
+     -
+     -
+     - flow bench
+   * - Setup and hold slack at the slow library (setup_slack_slow, hold_slack_slow)
+     - at least 0
+     - 0.170, 0.395
+     -
+     -
+     - ns
+     - flow bench
+   * - Setup and hold slack at the fast library (setup_slack_fast, hold_slack_fast)
+     - at least 0
+     -
+     -
+     - 1.042, 0.095
+     - ns
+     - flow bench
+   * - Phase efficiency at full code (phase_efficiency, dcm_phase)
+     - at least 50
+     - 66.1
+     - 67.4
+     - 66.2
+     - %
+     - phase bench, extracted phase
+
+The controller's estimate is 1.01, 1.06 and 1.32 mW at 10 mA (slow, tt, fast) and 0.31 mW with
+no load. The project's own rows (code spread, settling before each step, READY peak, bands at 1
+and 5 mA, clamp currents over supply and temperature, latch close, model windows) are listed with
+their figures in the README.
 
 5. Loop and Law
 ---------------
@@ -170,15 +348,14 @@ ripple at 10 mA stands beside the transistors' as a row of section 4.
 
 The plot below gives the model's ripple from 1 to 10 mA at each corner, with the transistor
 points at 10 mA. The model prints no efficiency, so its efficiency panel shows only the lossless
-2:1 ceiling (2 VOUT / VIN). The model lines come from ``make datasheet-plots`` on commit 9c2848a,
-and the markers from the CI run of c58c347, whose efficiency counted the synthesized controller.
-With the routed controller, efficiency at 10 mA is 1 to 1.5 points lower (section 4).
+2:1 ceiling (2 VOUT / VIN). The model lines come from ``make datasheet-plots`` on commit 47b39ec,
+and the markers from the CI run of section 4.
 
 .. image:: ripple_efficiency.png
    :alt: ripple and efficiency against load, model and transistors
 
 The load steps of the regulate bench at tt are shown below (transistors, extracted phase,
-controller as RTL, ``make datasheet-plots`` on commit 9c2848a).
+controller as RTL, ``make datasheet-plots`` on commit 47b39ec).
 
 .. image:: load_step.png
    :alt: VOUT and load current around the 1 to 10 mA and 10 to 1 mA steps at tt
@@ -197,8 +374,8 @@ At enable each comparator's signal input is shorted to its reference, and its 5-
 current-steering trim is found by binary search, all three at once, two cycles a bit, in eleven
 master cycles. The search ends on the highest code that still decides below, so each threshold
 ends between 0 and 1 step above its reference. READY rises one cycle after the inputs
-reconnect. The trim step and reach at each corner are listed below (``comparator_trim.sp`` and
-the model bench's block runs).
+reconnect. The trim step and reach at each corner are listed below (``comparator_trim.sp``,
+schematic, with the offset bench's 10 samples of ``model/offset_statistics.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -208,23 +385,23 @@ the model bench's block runs).
      - Reach about code 16
      - Pre-calibration offset, mean and sd (lower comparator)
    * - slow
-     - 1.05 mV
-     - -16.8 to +15.8 mV
-     - -2.5 and 5.0 mV
+     - 1.41 mV
+     - -22.8 to +20.9 mV
+     - -2.5 and 3.9 mV
    * - tt
-     - 1.20 mV
-     - -19.2 to +18.0 mV
-     - -3.2 and 5.6 mV
+     - 1.41 mV
+     - -22.6 to +21.1 mV
+     - -3.0 and 4.4 mV
    * - fast
-     - 1.45 mV
-     - -23.2 to +21.8 mV
-     - -3.9 and 6.2 mV
+     - 1.44 mV
+     - -23.1 to +21.6 mV
+     - -3.0 and 4.9 mV
 
-The reach covers less than 4 sigma of the pre-calibration offset at every corner, so 0 to 3 of
-1,000 model draws a corner saturate a comparator's trim (section 9). The histogram below gives
-the offsets before and after calibration over 1,000 fixed-seed draws a corner of the
-pre-calibration trip points (``model/calibration.py``, seed 1, commit 9c2848a, model). No
-calibrated trip point lies beyond 2 mV.
+Every comparator's mean -+ 4 sd lies inside the reach at every corner, with 0.6 mV to spare
+at fast. The histogram below gives the offsets before and after calibration over 1,000
+fixed-seed draws a corner of the pre-calibration trip points (``model/calibration.py``, seed 1,
+commit 47b39ec, model). No trim saturates, and no calibrated trip point lies beyond 2 mV
+(``doc/model_records.txt``).
 
 .. image:: offset_histogram.png
    :alt: comparator offsets before and after calibration, model
@@ -307,9 +484,43 @@ the regulate bench at slow on the routed netlist instead, with each output's rou
 as a digital delay in the deck, beside the same bench on the RTL. The routed netlist runs with
 unit delays of 1 ps, because Icarus inside d_cosim cannot hold events ahead of ngspice's time
 (``doc/failures.rst`` 8.4), and the RTL beside it gave the same outputs throughout. Its main
-figures are listed below (``doc/regulate_routed.txt``, extracted phase).
+figures are listed below (``doc/regulate_routed.txt``, commit 47b39ec, extracted phase).
 
-@ROUTED@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - RTL
+     - Routed
+     - Unit
+   * - median error at 1 mA and 10 mA
+     - -0.10, 0.51
+     - 1.29, -0.49
+     - mV
+   * - ripple at 10 mA
+     - 12.0
+     - 17.1
+     - mV
+   * - efficiency at 10 mA
+     - 56.1
+     - 54.8
+     - %
+   * - undershoot, overshoot
+     - 38.7, 46.5
+     - 45.8, 49.4
+     - mV
+   * - steady overrides, code spread
+     - 0, 1
+     - 0, 1
+     -
+   * - READY peak
+     - 11.5
+     - 11.3
+     - mV
+   * - settled before the 1 mA and 10 mA steps
+     - 37, 15
+     - 39, 5
+     - ns
 
 The loop holds every row with the routed delays. The ripple at 10 mA and the undershoot grow,
 because the phases switch about 1.6 ns later against the comparators' sample than the RTL has
@@ -385,13 +596,13 @@ given in ``doc/failures.rst``.
    * - No-load power over 1.0 mW with the routed controller
      - the stock flow's clock tree and the clock pins of the ten clock gates bring the
        controller's estimate to 0.31 mW at tt (8.3)
-   * - Trim reach under 4 sigma of the pre-calibration offset
-     - the offset's sd is 5.0 to 6.4 mV against the plan's 4 mV, and a larger step passes 1.5 mV
-       at fast (3.18 and the later entries of section 3)
+   * - Pre-calibration offset sd of 3.8 to 4.9 mV, over the plan's 4 mV
+     - the trim reaches 4 sigma at every corner with a step made flat over the corners, which
+       reaches 1.59 mV at the crossed corner ss, 1.71 V, 85 C (3.19, 3.20)
    * - Comparators are a static-tail input pair with a dynamic latch, not StrongARM stacks
      - a StrongARM of the same input area had trim steps that ran backwards and drew about
        62 uW more a comparator
-   * - Comparator decision at slow 2.22 ns, over the plan's 1.5 ns
+   * - Comparator decision at slow about 2.2 ns, over the plan's 1.5 ns
      - the input pair is sized for offset; the word path holds it at +0.17 ns after routing
    * - Efficiency at 10 mA under the 60% stretch at tt
      - bottom-plate charge of the drawn MIM array (5.6) and the controller's power (7.4)

@@ -45,11 +45,12 @@ COLOURS = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
 PLOTS = ("ripple_efficiency", "load_step", "startup", "offset_histogram")
 
 # Transistor figures at 10 mA: regulate bench, extracted phase, every other block
-# a schematic, CI run of commit c58c347 (README.md's results table).
-TRANSISTOR_10MA = {"slow": {"ripple_mv": 12.0, "efficiency_pct": 57.7},
-                   "tt": {"ripple_mv": 15.2, "efficiency_pct": 57.0},
-                   "fast": {"ripple_mv": 16.3, "efficiency_pct": 53.0}}
-TRANSISTOR_RUN = "CI run of c58c347"
+# a schematic, routed controller's power, CI run of commit 5e59d82 (README.md's
+# results table).
+TRANSISTOR_10MA = {"slow": {"ripple_mv": 12.0, "efficiency_pct": 56.1},
+                   "tt": {"ripple_mv": 16.3, "efficiency_pct": 54.7},
+                   "fast": {"ripple_mv": 17.8, "efficiency_pct": 52.8}}
+TRANSISTOR_RUN = "CI run of 5e59d82"
 
 # Zoom windows of the load-step plot, ns from each step's start
 STEP_BEFORE_NS = 20.0

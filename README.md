@@ -40,62 +40,66 @@ block is its schematic with junction areas and estimated wire loads. The limits 
 specification's, and the project's own rows are marked. Rows that are not met are listed in
 `signoff/pending`.
 
-All figures come from the CI run of commit c58c347 (`bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-21, 37 minutes, exit 0), in which `signoff run signoff/regulator.toml` ended SIGNOFF
-OPEN with every failing row on the pending list (the five rows of the controller's stock flow),
-and the model goals and the three planted faults passed. The CI run of c386d60, with the
-start-up bench 50 ns shorter, gave the same figure in every row. The phase is extracted, and
-every other block is a schematic. Rows marked "model" come from the real-number model, and the
-controller runs as RTL in d_cosim. The offset rows give the range of 10 fixed-seed mismatch
-samples at each corner.
+All figures come from the CI run of commit 5e59d82 (`bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-21, 13.5 minutes, 39 CPU minutes). In it `signoff run signoff/regulator.toml`
+passed every row but noload_power, which is on the pending list, and the model goals, and stopped
+at its planted fault of the trim reference, whose patch no longer applied to the new comparator.
+The patch was mended in the next commit, and the final commit's CI run repeats every figure
+(section 8). Rows marked "model" come from the real-number model. The controller runs as RTL in
+d_cosim, and its share of the input power is OpenSTA's estimate on the routed netlist with its
+parasitics, from the run's own activity. The offset rows give the range of 10 fixed-seed
+mismatch samples at each corner.
 
 | Row | Limit | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
-| median_1ma | -10 to 10 | -0.09 | 1.65 | 2.34 | mV |
-| median_10ma | -10 to 10 | 0.51 | 0.97 | 1.01 | mV |
-| ripple_10ma | at most 40 | 12.0 | 15.2 | 16.3 | mV |
-| efficiency_10ma | at least 50 | 57.7 | 57.0 | 53.0 | % |
-| undershoot | at most 80 | 38.7 | 40.1 | 34.1 | mV |
-| overshoot | at most 90 | 46.5 | 40.2 | 42.5 | mV |
+| median_1ma | -10 to 10 | -0.10 | 1.84 | 3.63 | mV |
+| median_10ma | -10 to 10 | 0.51 | 1.68 | 1.96 | mV |
+| ripple_10ma | at most 40 | 12.0 | 16.3 | 17.8 | mV |
+| efficiency_10ma | at least 50 | 56.1 | 54.7 | 52.8 | % |
+| undershoot | at most 80 | 38.7 | 31.1 | 36.2 | mV |
+| overshoot | at most 90 | 46.5 | 41.0 | 26.6 | mV |
 | loop_stability | 0 | 0 | 0 | 0 | cycles |
-| ripple_10ma_stretch | at most 20 (tt) | | 15.2 (met) | | mV |
-| efficiency_10ma_stretch | at least 60 (tt) | | 57.0 (missed) | | % |
-| function (5 mA) | -10 to 10 | 0.62 | -1.73 | -2.24 | mV |
-| noload_power | at most 1.0 (tt) | | 0.964 | | mW |
+| ripple_10ma_stretch | at most 20 (tt) | | 16.3 (met) | | mV |
+| efficiency_10ma_stretch | at least 60 (tt) | | 54.7 (missed) | | % |
+| function (5 mA) | -10 to 10 | 0.61 | -1.72 | 0.19 | mV |
+| noload_power | at most 1.0 (tt) | | 1.108 (missed, pending) | | mW |
 | startup | at most 1000 | 275 | 335 | 310 | ns |
 | bias_startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | |
-| offset_target, lower, upper | -2 to 2 | -0.81 to 1.18 over the three comparators and corners | | | mV |
-| model ripple at 10 mA (model goals, model) | within 25% of ripple_10ma | 13.5 (+12.2%) | 18.0 (+18.4%) | 16.1 (-1.3%) | mV |
+| offset_target, lower, upper | -2 to 2 | -1.08 to 1.16 | -0.80 to 0.71 | -0.79 to 0.72 | mV |
+| model ripple at 10 mA (model goals, model) | within 25% of ripple_10ma | 12.4 (+2.6%) | 18.1 (+11.1%) | 16.1 (-9.9%) | mV |
 | logic_bench, logic_reset | 0 | | 0, 0 | | |
+| flow_violations | 0 | | 0 | | |
+| setup_slack_slow, hold_slack_slow | at least 0 | 0.170, 0.395 | | | ns |
+| setup_slack_fast, hold_slack_fast | at least 0 | | | 1.042, 0.095 | ns |
 | phase_efficiency (dcm_phase) | at least 50 | 66.1 | 67.4 | 66.2 | % |
-| ready_peak (own) | at most 25 | 11.5 | 5.1 | 16.1 | mV |
-| code_spread_regulate (own) | at most 1 | 1 | 1 | 1 | steps |
-| code_spread_5ma (own) | at most 1 | 1 | 1 | 1 | steps |
+| ready_peak (own) | at most 25 | 11.5 | 9.1 | 16.1 | mV |
+| code_spread_regulate, code_spread_5ma (own) | at most 1 | 1, 1 | 1, 1 | 1, 1 | steps |
 | settled_before_1ma (own) | at least 0 | 37 | 117 | 67 | ns |
-| settled_before_10ma (own) | at least 0 | 15 | 65 | 85 | ns |
-| band_1ma (own) | at most 40 | 6.6 | 9.4 | 8.7 | mV |
-| band_5ma (own) | at most 40 | 14.6 | 31.1 | 28.2 | mV |
+| settled_before_10ma (own) | at least 0 | 15 | 85 | 20 | ns |
+| band_1ma (own) | at most 40 | 6.6 | 9.4 | 7.9 | mV |
+| band_5ma (own) | at most 40 | 14.6 | 31.1 | 27.3 | mV |
 | model_loop (own, model) | 0 | 0 of the 30 loads and corners | | | |
-| series_after_sample (own, model bench's block runs) | the law's accepted window | 1.20 | 0.29 | -0.27 | ns |
-| model_trim_step (own, model bench's block runs) | 1.0 to 1.5 | 1.05 | 1.20 | 1.45 | mV |
+| series_after_sample (own, model bench's block runs) | the law's accepted window | 1.22 | 0.29 | -0.30 | ns |
+| model_trim_step (own, model bench's block runs) | 1.0 to 1.5 | 1.35 | 1.40 | 1.45 | mV |
 | clamp_before_ready (own) | at most 0.1 | 0.00000000002 | 0.0000016 | 0.0024 | pC |
 | clamp_sink_after_ready (own) | at most 0.1 | 0.00000000001 | 0.000000008 | 0.0000003 | pC |
 | latch_close_earliest, latest (own) | 1.33 to 2.2 | 2.06 | 1.61 | 1.35 | ns |
-| controller_setup_slack, hold (own) | at least 0.5, 0 | | 0.51, 0.39 | | ns |
+| controller_setup_slack, hold (own, synthesized netlist) | at least 0.5, 0 | 0.514, 0.39 | | | ns |
 | clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.7 | 7.8, 7.6 | 6.7, 6.7 | mA |
 | clamp at 1.71/1.89 V and -40/85 C (own) | 6 to 10 | 6.18 to 9.81 mA source, 6.27 to 9.43 mA sink over the three corners | | | mA |
 
 The offsets before calibration are reported only. Their mean and sd at each corner are kept in
-`model/offset_statistics.txt` (at fast the lower comparator's mean is -3.9 mV and its sd 6.2 mV).
-The controller's share of the input power is OpenSTA's estimate from the run's own activity,
-because the controller is RTL and its supply current is not simulated. It is 0.69, 0.75 and
-0.98 mW at 10 mA (slow, tt, fast) and 0.18 mW at no load.
+`model/offset_statistics.txt` (at fast the lower comparator's mean is -3.0 mV and its sd
+4.9 mV), and the trim reaches four sigma of them at every corner (`doc/failures.rst`, 3.20).
+The controller's estimate is 1.01, 1.06 and 1.32 mW at 10 mA (slow, tt, fast) and 0.31 mW at no
+load. The no-load row, met with the synthesized netlist's 0.18 mW, is missed with the routed
+one, whose clock tree and clock gates cost the difference (`doc/failures.rst`, 8.3).
 
 The four phases share one total code, with a proportional step of one unit at every turn and
 one forced phase a threshold crossing (`rtl/README.md`). The law was chosen on the model and
-holds every loop row at every corner. The stretch row of efficiency misses by 3 points at tt. It
-missed by 0.6 points with the window law, and the controller's estimate at 10 mA has since risen
-from 0.36 to 0.75 mW (`doc/failures.rst`, 7.4).
+holds every loop row at every corner. The stretch row of efficiency misses by 5 points at tt.
+With the routed controller's delays at slow, the regulate bench still meets every row, with
+17.1 mV of ripple at 10 mA against 12.0 mV on the RTL (`doc/regulate_routed.txt`).
 
 The regulate bench plot below (`scripts/plot_regulate.py`) comes from the same CI run: 1 mA, a
 step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the target and the
@@ -178,35 +182,32 @@ The block budgets below are not met. None of them is a row of the specification.
 
 | Budget | Plan | Measured |
 |---|---|---|
-| comparator decision after the CLK falling edge, slow | 1.5 ns | 2.22 ns with 2 mV overdrive and the controller's pins (block bench, schematic) |
+| comparator decision after the CLK falling edge, slow | 1.5 ns | 2.22 ns in the SDC, 2.18 ns in a hand run of `comparator_delay.sp` with the present comparator (block bench, schematic) |
 | comparators, no load, tt | 0.2 mW for three, 0.08 mW for their trims | 0.49 mW for three with trims (block bench, schematic) |
-| trim range at fast | 4 sigma | -23.2 to +21.8 mV about code 16 (step 1.45 mV), against -28.0 to +20.2 mV for the lower comparator's mean +- 4 sd (`model/offset_statistics.txt`) |
+| pre-calibration offset sd | 4 mV | 3.8 to 4.9 mV over the comparators and corners (offset bench, 10 samples) |
 | clamp charge a cycle | 40 pC | 35 to 52 pC (clamp block bench, schematic) |
-| controller at 10 mA, tt | 0.35 mW | 0.75 mW (OpenSTA, regulate run of c58c347) |
+| controller at 10 mA, tt | 0.35 mW | 1.06 mW (OpenSTA on the routed netlist, regulate run of the CI run of 5e59d82) |
 
 ## 5. Run Cost
 
 The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM units and 884
 capacitors in each extracted phase. The figures below are ngspice's own counts ("Total analysis
-time") from the CI run of c386d60, one thread a run, with up to eight runs sharing the machine's
-eight cores. That run took 32 minutes of wall time and 189 CPU minutes for the whole of
-`.ci/run`.
+time") from the CI run of 5e59d82, one thread a run, with up to eight runs sharing the machine's
+eight cores. That run took 13.5 minutes of wall time and 39 CPU minutes for the whole of
+`.ci/run`, of which the stock flow of the controller took 4 minutes of wall time on four cores.
 
 | Bench | Simulated | Runs | Time points a us | CPU (s) |
 |---|---|---|---|---|
-| regulate | 0.90 us | slow, tt, fast | 51,500 to 56,700 | 1265 / 1178 / 1176 |
-| startup | 0.50 us | slow, tt, fast | 55,900 to 58,900 | 751 / 710 / 704 |
-| steady, 5 mA | 0.45 us | slow, tt, fast | 52,300 to 56,400 | 626 / 582 / 595 |
-| steady, no load | 0.45 us | tt | 37,000 | 410 |
-| offset | 0.415 us | 30 samples | about 45,000 | 1614 in all |
-| model (block runs) | 6 short runs a corner | slow, tt, fast | | 522 in all |
-| faults (model bench and bias bench again) | | slow, tt, fast | | 414 in all |
-| bias, clamp, clock_delay, dcm_phase | | 36 short runs | | 78 in all |
+| regulate | 0.90 us | slow, tt, fast | 51,800 to 56,600 | 172 / 164 / 147 |
+| startup | 0.50 us | slow, tt, fast | 56,500 to 59,100 | 95 / 96 / 94 |
+| steady, 5 mA | 0.45 us | slow, tt, fast | 52,800 to 56,400 | 85 / 87 / 82 |
+| steady, no load | 0.45 us | tt | 38,200 | 57 |
+| offset | 0.415 us | 30 samples | about 46,000 | 403 in all |
+| bias, clamp, clock_delay, dcm_phase | | 36 short runs | | 21 in all |
 
-The runs sum to 177 core-minutes. The CI run of c58c347, with the start-up bench at 0.55 us and
-the same time points in every other run, summed 209 core-minutes in 37 minutes, so the count
-moves by about a sixth with the machine's load (`doc/failures.rst`, 7.8). Magic, KLayout,
-netgen, Yosys, OpenSTA and Icarus make up most of the rest of the CPU time.
+The same time points cost about an eighth of what they cost in the CI run of c386d60 (177
+core-minutes of ngspice in 32 minutes), so the machine, not the benches, moved the cost. Magic,
+KLayout, netgen, Yosys, OpenROAD, OpenSTA and Icarus make up most of the rest of the CPU time.
 
 The first extraction of the phase held 1,446 instances. Magic's merge
 (`layout/extract_phase.tcl`) brought them to 301 (173 MOSFETs and 128 MIM units, which it does not
