@@ -263,3 +263,30 @@ path is faster too. At that crossing the comparators decide 1.54 to 1.64 ns afte
 ff_n40C_1v95 Liberty, a 5% derate and these figures in the SDC (decision 1.30 to 1.50 ns after
 the controller's clock, latch close 1.21 ns) gives +1.67 ns of setup and +0.08 ns of hold slack.
 The SDC keeps pairing the earliest close of the locked corners with the slow Liberty.
+
+3. Comparator Trim Step
+=======================
+
+The trim reference of the present comparator is a long mirror whose ratio tracks the input
+pair's gm over process (``doc/failures.rst``, 3.20). It tracks temperature less well, so the step
+leaves its range at one crossing. The figures below come from ``benches/blocks/comparator_trim.sp``
+(schematic, hand runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step
+     - Result
+   * - ss, 1.71 V, 85 C
+     - 1.59 mV (1.34 mV with the comparator before)
+     - over the 1.5 mV bound, listed
+   * - ff, 1.89 V, -40 C
+     - 1.18 mV
+     - pass
+   * - tt, 1.8 V, -40 C
+     - 1.25 mV
+     - pass
+
+At ss and 85 C a residual offset after calibration of up to one step, 1.59 mV, stays inside the
+offset rows' 2 mV.

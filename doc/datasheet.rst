@@ -476,7 +476,8 @@ are given below.
      - +0.095 ns
 
 The worst setup path is a decision to a word. The router left no DRC or antenna violation and
-no open net. The phase clocks leave the routed controller 1.51 to 1.63 ns after the clock edge
+no open net, and the kit's KLayout deck (front end, back end and grid) finds no violation in the
+flow's GDS. The phase clocks leave the routed controller 1.51 to 1.63 ns after the clock edge
 at slow, and the words 1.41 to 1.48 ns after their decision.
 
 Every whole-circuit bench runs the controller as RTL in d_cosim. ``make regulate-routed`` runs

@@ -89,6 +89,22 @@ corner_slack() {
     fi
 }
 
+# The kit's KLayout deck on the flow's GDS, front and back end and the grid,
+# on one thread. Its report holds one item for each violation.
+kit_drc() {
+    local deck=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+    local report=$work/klayout_drc.xml
+    command -v klayout >/dev/null || fail "klayout is not on PATH"
+    [ -f "$deck" ] || fail "$deck is missing"
+    [ -f "$results/6_final.gds" ] || fail "$results/6_final.gds is missing"
+    rm -f "$report"
+    klayout -b -r "$deck" -rd input="$results/6_final.gds" -rd report="$report" \
+        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 > "$work/klayout_drc.log" 2>&1 \
+        || { tail -20 "$work/klayout_drc.log" >&2; fail "KLayout's DRC failed"; }
+    grep -q '</report-database>' "$report" 2>/dev/null || fail "KLayout's DRC wrote no whole report"
+    grep -o '<item>' "$report" | wc -l
+}
+
 report() {
     command -v openroad >/dev/null || fail "openroad is not on PATH"
     [ -f "$results/6_final.odb" ] || fail "$results/6_final.odb is missing (make flow)"
@@ -101,14 +117,16 @@ report() {
     cat "$work/report_slow.txt" "$work/report_fast.txt" | grep slack
 
     # the router writes one "violation type" block for each DRC violation
-    local drc antenna unrouted
+    local drc antenna unrouted klayout_drc
     drc=$(grep -c 'violation type' "$reports/5_route_drc.rpt")
     antenna=$(sed -n 's/^antenna_violations = //p' "$work/report_slow.txt")
     unrouted=$(sed -n 's/^unrouted_nets = //p' "$work/report_slow.txt")
+    klayout_drc=$(kit_drc) || exit 2
     echo "drc_violations = $drc"
+    echo "klayout_drc_violations = $klayout_drc"
     echo "antenna_violations = $antenna"
     echo "unrouted_nets = $unrouted"
-    echo "violations = $((drc + antenna + unrouted))"
+    echo "violations = $((drc + klayout_drc + antenna + unrouted))"
 }
 
 case "${1:-}" in

@@ -19,6 +19,17 @@ DRC_BLOCK = """violation type: Short
 """
 
 
+def stand_in_klayout(folder, items, whole=True):
+    """A klayout on PATH that writes a report with the given number of items."""
+    body = "<item><category>'m1.1'</category></item>" * items
+    ending = "</report-database>" if whole else ""
+    script = folder / "klayout"
+    script.write_text("#!/usr/bin/env bash\n"
+                      'for arg in "$@"; do case "$arg" in report=*) report=${arg#report=};; esac; done\n'
+                      f'echo "<report-database><items>{body}</items>{ending}" > "$report"\n')
+    script.chmod(0o755)
+
+
 def stand_in(folder, slow, fast):
     """An openroad on PATH that prints the given lines at each corner."""
     script = folder / "openroad"
@@ -38,7 +49,9 @@ def work(tmp_path):
     results.mkdir(parents=True)
     reports.mkdir(parents=True)
     (results / "6_final.odb").write_text("")
+    (results / "6_final.gds").write_text("")
     (reports / "5_route_drc.rpt").write_text(DRC_BLOCK * 2)
+    stand_in_klayout(tmp_path, 3)
     return tmp_path
 
 
@@ -66,9 +79,10 @@ def test_known_reports(work):
     assert figures["setup_slack_slow_ns"] == "0.170"
     assert figures["hold_slack_fast_ns"] == "-0.020"
     assert figures["drc_violations"] == "2"
+    assert figures["klayout_drc_violations"] == "3"
     assert figures["antenna_violations"] == "1"
     assert figures["unrouted_nets"] == "4"
-    assert figures["violations"] == "7"
+    assert figures["violations"] == "10"
 
 
 def test_corners_not_swapped(work):
@@ -111,3 +125,11 @@ def test_missing_layout_fails(work):
     stand_in(work, SLOW, FAST)
     status, _, _ = report(work)
     assert status == 2
+
+
+def test_cut_klayout_report_fails(work):
+    stand_in(work, SLOW, FAST)
+    stand_in_klayout(work, 0, whole=False)
+    status, _, error = report(work)
+    assert status == 2
+    assert "KLayout" in error

@@ -177,6 +177,11 @@ are given in `doc/failures.rst`.
   takes eleven cycles.
 - The d_cosim wrapper of the controller has two output ports of at most 32 bits, because ngspice's
   Icarus interface hangs on a wider one.
+- The whole-circuit benches run the controller as RTL. The routed netlist runs in one make target
+  (`make regulate-routed`) with its output delays as digital delays in the deck, because Icarus
+  under d_cosim cannot hold the SDF's events ahead of ngspice's time (`doc/failures.rst`, 8.4).
+- The trim step is made flat over process by a long reference mirror, and leaves its 1.5 mV bound
+  at the crossed corner ss, 1.71 V, 85 C (1.59 mV, `doc/crossed_corners.rst`, section 3).
 
 The block budgets below are not met. None of them is a row of the specification.
 
@@ -273,3 +278,23 @@ The project's files are arranged as shown below.
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, their inputs (`cases/`), the controller's Icarus tests and the planted faults (`faults/`) |
 | `doc/` | datasheet, design review, design failures and crossed corners |
+
+## 8. Release
+
+`signoff run --release` was run on both configurations on commit 01045d2, whose circuits, benches
+and controller are those of the results table, in the project beside `../shared` (2026-12-21).
+
+| Configuration | Verdict | What is open |
+|---|---|---|
+| `signoff/dcm_phase.toml` | SIGNOFF PASS | nothing: lock, extraction, LVS, the phase rows, DRC and its planted fault pass |
+| `signoff/regulator.toml` | SIGNOFF FAIL | `noload_power`: 1.108 mW against 1.0 mW at tt (0.802 mW from the pins, 0.306 mW for the routed controller) |
+
+Every other row of the regulator (47 of 48), its three model goals, its three planted faults and
+the lock passed. The no-load row was met with the synthesized controller's estimate (0.964 mW),
+and is missed since the controller's power became OpenSTA's estimate on the routed netlist. The
+stock flow's clock tree (13 buffers, 96 uW), the clock pins of the ten clock gates (54 uW), the
+port buffers and the wires make the difference. Three settings of the tree were tried, and the
+row stays in `signoff/pending` (`doc/failures.rst`, 8.3). A release needs about 0.11 mW less at no
+load, from the controller's clock network or from the comparators, whose static tails take
+0.27 mW and set the decision time that the word path needs at slow.
+

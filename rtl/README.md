@@ -236,7 +236,8 @@ output's latest delay after its launching edge or decision, and the d_cosim imag
 
 `flow/run.sh report` (the `flow` bench of `signoff/regulator.toml`) times the routed design at
 each library corner alone, on its own extraction, and counts the router's DRC violations, the
-antenna violations and the unrouted nets.
+kit's KLayout DRC violations in the flow's GDS (front end, back end and grid), the antenna
+violations and the unrouted nets.
 
 | Figure | Value |
 |---|---|
@@ -246,7 +247,7 @@ antenna violations and the unrouted nets.
 | hold slack, ss_n40C_1v76, maximum RC | +0.395 ns |
 | setup slack, ff_n40C_1v95, minimum RC | +1.042 ns |
 | hold slack, ff_n40C_1v95, minimum RC | +0.095 ns |
-| DRC, antenna and open-net violations | 0 |
+| router DRC, KLayout DRC, antenna and open-net violations | 0 |
 
 The worst setup path at slow is still a decision to a word. The phase clocks leave through the
 kit's delay buffer that the flow chose for the ports, 1.51 to 1.63 ns after the clock edge at
