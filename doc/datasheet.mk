@@ -1,17 +1,10 @@
 # ------------------------------------------------------------------------------
 # datasheet.mk  --  the datasheet's plots and the runs they are drawn from
 # ------------------------------------------------------------------------------
-# make datasheet-plots writes doc/ripple_efficiency.png, doc/load_step.png,
-# doc/startup.png and doc/offset_histogram.png with scripts/plot_datasheet.py,
-# which needs matplotlib (CI does not install it, so no test target runs this).
-# doc/dcm_phase_layout.png is the layout's own picture (make layout-plot).
-#
-# The model data take about 1.5 CPU minutes. The two transistor runs (whole
-# circuit, extracted phase, tt) took 2.5 and 1.7 CPU minutes on an idle core
-# for commit 9c2848a (ngspice gave 1178 and 710 s in the loaded CI run of
-# c386d60), and run in parallel under make -j. Every input lands in DATASHEET_OUT, so the plots can be
-# redrawn from kept data with DATASHEET_OUT=FOLDER. signoff sim exits 1 when a
-# row is missed, which the plots show by themselves; any other status stops.
+# scripts/plot_datasheet.py needs matplotlib, which CI does not install, so no
+# test target runs this. Every input lands in DATASHEET_OUT, so the plots can
+# be redrawn from kept data with DATASHEET_OUT=FOLDER. signoff sim exits 1 when
+# a row is missed, which the plots show by themselves; any other status stops.
 
 DATASHEET_OUT     ?= build/datasheet
 DATASHEET_CORNERS := tt slow fast

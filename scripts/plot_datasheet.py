@@ -2,25 +2,7 @@
 # ------------------------------------------------------------------------------
 # plot_datasheet.py  --  the datasheet's plots from model and transistor runs
 # ------------------------------------------------------------------------------
-"""Draws the datasheet's plots from the data that doc/datasheet.mk leaves.
-
-ripple_efficiency.png  model ripple at 1 to 10 mA at each corner, with the
-                       transistor figures at 10 mA as markers
-load_step.png          VOUT and load of the regulate bench at tt around its
-                       two load steps (transistors, extracted phase)
-startup.png            VOUT, EN and READY of the start-up bench at tt
-                       (transistors, extracted phase)
-offset_histogram.png   the comparators' trip points before and after the
-                       model's calibration, 1,000 draws at each corner
-
-The data folder (--runs) holds model_sweep/CORNER.txt (run_model.py's figures,
-each load's block opened by `load_ma = N`), calibration/CORNER/calibration.txt
-(calibration.py's record) with the note calibration/calibration.run, and
-regulate_tt.dat and startup_tt.dat (wrdata of the benches) each with a .run
-note naming its run. A missing or garbled input
-stops the script with a message and exit status 1. matplotlib is needed only
-to draw; the reading code runs without it.
-"""
+"""Draws the datasheet's plots from the data that doc/datasheet.mk leaves."""
 
 import argparse
 import re

@@ -44,8 +44,9 @@ All figures come from the CI run of commit 5e59d82 (`bash .ci/run` on a clean cl
 HOME, 2026-12-21, 13.5 minutes, 39 CPU minutes). In it `signoff run signoff/regulator.toml`
 passed every row but noload_power, which is on the pending list, and the model goals, and stopped
 at its planted fault of the trim reference, whose patch no longer applied to the new comparator.
-The patch was mended in the next commit, and the final commit's CI run repeats every figure
-(section 8). Rows marked "model" come from the real-number model. The controller runs as RTL in
+The patch was mended in 01045d2. The CI run of 514c4bb (12.9 minutes, 42.7 CPU minutes, exit 0)
+repeated every figure to the last digit, with SIGNOFF PASS for `dcm_phase`, and SIGNOFF OPEN for
+the regulator with noload_power its only open row and its goals and three faults passed. Rows marked "model" come from the real-number model. The controller runs as RTL in
 d_cosim, and its share of the input power is OpenSTA's estimate on the routed netlist with its
 parasitics, from the run's own activity. The offset rows give the range of 10 fixed-seed
 mismatch samples at each corner.
@@ -199,7 +200,8 @@ The whole circuit holds 1,042 MOSFETs, 183 in each extracted phase, and 128 MIM 
 capacitors in each extracted phase. The figures below are ngspice's own counts ("Total analysis
 time") from the CI run of 5e59d82, one thread a run, with up to eight runs sharing the machine's
 eight cores. That run took 13.5 minutes of wall time and 39 CPU minutes for the whole of
-`.ci/run`, of which the stock flow of the controller took 4 minutes of wall time on four cores.
+`.ci/run`, of which the stock flow of the controller took 4 minutes of wall time and 10 CPU
+minutes on four cores.
 
 | Bench | Simulated | Runs | Time points a us | CPU (s) |
 |---|---|---|---|---|
