@@ -607,9 +607,16 @@ run), its cause and its fix.
    each on the same activity. The last is kept. The tree still holds 13 buffers (96 uW), since
    the builder makes a root and two leaves for each clock net, and splits the clock gates from
    the registers. The steady bench with no load at tt then gave 1.089 mW (0.783 mW from the pins
-   and 0.306 mW for the controller) against the 1.0 mW limit, so the no-load row is open. Not
-   fixed: about 0.1 mW must go, for example by a block clock without a tree, whose pin load the
-   IP's clock buffer would then carry and the analog benches would count.
+   and 0.306 mW for the controller) against the 1.0 mW limit, and 1.108 mW with the comparator
+   of 3.20 (0.802 mW from the pins), so the no-load row is open. Tried
+   as well, in a flow run outside the project: no tree on the block's clock, with trees only on
+   the two clocks gated from it, and no port buffers. The controller's estimate fell to
+   0.200 mW and the slow setup slack rose to 0.418 ns, but the clock net's 60 fF would then load
+   the IP's clock buffer (39 uW at 200 MHz, which the analog benches count), and each decision
+   input would load its comparator with 0.41 pF instead of one buffer, beyond the 147 fF for
+   which the comparator's delay was measured. The sum, about 1.04 mW, still misses the row, and
+   the change was not kept. Not fixed: about 0.11 mW must go, which the controller's clock
+   network alone does not give.
 
 8.4 Delays inside d_cosim stop the co-simulation
    The routed netlist with its SDF at slow in d_cosim gave 508 "time reversal in Icarus Shim

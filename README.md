@@ -295,8 +295,9 @@ Every other row of the regulator (47 of 48), its three model goals, its three pl
 the lock passed. The no-load row was met with the synthesized controller's estimate (0.964 mW),
 and is missed since the controller's power became OpenSTA's estimate on the routed netlist. The
 stock flow's clock tree (13 buffers, 96 uW), the clock pins of the ten clock gates (54 uW), the
-port buffers and the wires make the difference. Three settings of the tree were tried, and the
-row stays in `signoff/pending` (`doc/failures.rst`, 8.3). A release needs about 0.11 mW less at no
+port buffers and the wires make the difference. Three settings of the tree were tried, and a
+block clock with no tree, whose 60 fF the IP's clock buffer would carry, still gave about
+1.04 mW, so the row stays in `signoff/pending` (`doc/failures.rst`, 8.3). A release needs about 0.11 mW less at no
 load, from the controller's clock network or from the comparators, whose static tails take
 0.27 mW and set the decision time that the word path needs at slow.
 
