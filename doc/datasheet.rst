@@ -374,8 +374,9 @@ At enable each comparator's signal input is shorted to its reference, and its 5-
 current-steering trim is found by binary search, all three at once, two cycles a bit, in eleven
 master cycles. The search ends on the highest code that still decides below, so each threshold
 ends between 0 and 1 step above its reference. READY rises one cycle after the inputs
-reconnect. The trim step and reach at each corner are listed below (``comparator_trim.sp``,
-schematic, with the offset bench's 10 samples of ``model/offset_statistics.txt``).
+reconnect. The trim step and reach at each corner are listed below, from hand runs of
+``comparator_trim.sp`` on the comparator of commit 5e59d82 (schematic), with the offset bench's
+10 samples of ``model/offset_statistics.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +409,8 @@ commit 47b39ec, model). No trim saturates, and no calibrated trip point lies bey
 
 The comparator's input-referred noise is an estimate from ngspice's ``.noise`` on one held state
 of the integrating first stage, because ngspice's devices are silent in a transient
-(``benches/blocks/comparator_noise.sp``, schematic, hand run). It is listed below, with the
+(``benches/blocks/comparator_noise.sp``, schematic, hand runs on the comparator of commit
+5e59d82). It is listed below, with the
 integration time that sets its bandwidth (1 / (2 T_int)).
 
 .. list-table::
@@ -523,9 +525,10 @@ figures are listed below (``doc/regulate_routed.txt``, commit 47b39ec, extracted
      - 39, 5
      - ns
 
-The loop holds every row with the routed delays. The ripple at 10 mA and the undershoot grow,
-because the phases switch about 1.6 ns later against the comparators' sample than the RTL has
-them. The model carries no controller delay, so its ripple at slow stands against the RTL runs.
+The loop holds every row with the routed delays, and the ripple at 10 mA and the undershoot
+grow. With the routed delays the phases switch about 1.6 ns later against the comparators'
+sample than with the RTL, a shift that the RTL runs and the model leave out, so the model's
+ripple at slow stands against the RTL runs.
 
 8. Layout and Area
 ------------------
@@ -533,7 +536,8 @@ them. The model carries no controller delay, so its ripple at slow stands agains
 One phase is drawn by ``layout/dcm_phase.tcl`` in Magic from the kit's device generators and
 extracted with Magic's parallel-device merge, capacitance only. The extracted phase replaces the
 schematic in all four instances of every whole-circuit bench. Its figures are listed below
-(``signoff run signoff/dcm_phase.toml``, SIGNOFF PASS).
+(``signoff run signoff/dcm_phase.toml`` in the CI run of section 4, SIGNOFF PASS, extracted
+layout).
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +564,7 @@ tt and fast on the extracted phase.
    :alt: the drawn phase
 
 The routed controller is 131.7 x 131.7 um (17,340 um2), with 786 cells in 7,597 um2 (46%
-utilization). The other analog blocks are not drawn. The area of the IP is given below, with the
+utilization), from the stock flow of the same run. The other analog blocks are not drawn. The area of the IP is given below, with the
 undrawn blocks estimated from their devices.
 
 .. list-table::
