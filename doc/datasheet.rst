@@ -299,6 +299,10 @@ activity. Rows marked model come from the real-number model. The offset rows giv
      - %
      - phase bench, extracted phase
 
+The undershoot and overshoot rows are taken at one step instant of the regulate bench (1 to
+10 mA at 450 ns, 10 to 1 mA at 800 ns). A step that lands elsewhere against CLK can give a
+larger figure.
+
 The controller's estimate is 1.01, 1.06 and 1.32 mW at 10 mA (slow, tt, fast) and 0.31 mW with
 no load. The project's own rows (code spread, settling before each step, READY peak, bands at 1
 and 5 mA, clamp currents over supply and temperature, latch close, model windows) are listed with
@@ -487,7 +491,8 @@ the regulate bench at slow on the routed netlist instead, with each output's rou
 as a digital delay in the deck, beside the same bench on the RTL. The routed netlist runs with
 unit delays of 1 ps, because Icarus inside d_cosim cannot hold events ahead of ngspice's time
 (``doc/failures.rst`` 8.4), and the RTL beside it gave the same outputs throughout. Its main
-figures are listed below (``doc/regulate_routed.txt``, commit 47b39ec, extracted phase).
+figures are listed below (``doc/regulate_routed.txt``, commit 47b39ec, extracted phase), with
+the undershoot and overshoot taken at the same step instants as in section 4.
 
 .. list-table::
    :header-rows: 1

@@ -306,6 +306,12 @@ that covers E1 to E3, F1 and F3 was chosen on the model (section 4).
        transistor figures of the landed and trial laws are placed in the model's spread over two
        start voltages and the switching delay moved by 1 ns either way.
      - ``make model-agreement`` and ``doc/model_agreement.txt``.
+   * - G1
+     - The undershoot and overshoot were stated for any load step, but come from one step
+       instant of the regulate bench.
+     - minor
+     - The datasheet and README name the step instants.
+     - Datasheet sections 4 and 7, README section 2.
 
 4. Loop Law Chosen on the Model
 -------------------------------

@@ -89,6 +89,10 @@ mismatch samples at each corner.
 | clamp_source, clamp_sink (own) | 6 to 10 | 8.8, 8.7 | 7.8, 7.6 | 6.7, 6.7 | mA |
 | clamp at 1.71/1.89 V and -40/85 C (own) | 6 to 10 | 6.18 to 9.81 mA source, 6.27 to 9.43 mA sink over the three corners | | | mA |
 
+The undershoot and overshoot rows are taken at one step instant of the regulate bench (1 to
+10 mA at 450 ns, 10 to 1 mA at 800 ns). A step that lands elsewhere against CLK can give a
+larger figure.
+
 The offsets before calibration are reported only. Their mean and sd at each corner are kept in
 `model/offset_statistics.txt` (at fast the lower comparator's mean is -3.0 mV and its sd
 4.9 mV), and the trim reaches four sigma of them at every corner (`doc/failures.rst`, 3.20).
@@ -102,9 +106,9 @@ holds every loop row at every corner. The stretch row of efficiency misses by 5 
 With the routed controller's delays at slow, the regulate bench still meets every row, with
 17.1 mV of ripple at 10 mA against 12.0 mV on the RTL (`doc/regulate_routed.txt`).
 
-The regulate bench plot below (`scripts/plot_regulate.py`) comes from the same CI run: 1 mA, a
-step to 10 mA at 450 ns and back to 1 mA at 800 ns. The dotted lines are the target and the
-window thresholds. The drawn phase is shown after it.
+The regulate bench plot below (`scripts/plot_regulate.py`) comes from the same CI run, with the
+load steps given under the results table. The dotted lines are the target and the window
+thresholds. The drawn phase is shown after it.
 
 ![regulate bench](doc/regulate.png)
 
